@@ -875,7 +875,7 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
      - TopMetal2, 6 x 30.8 um
    * - lc1v_p, lc1v_n
      - TopMetal2, 10 x 21 um
-     - TopMetal2, 3 x 19.4 um
+     - TopMetal2, 10 x 6 um
    * - ist_p, ist_n
      - Metal3, 21 x 40 um
      - Metal3, 21 x 49.1 um

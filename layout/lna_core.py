@@ -273,6 +273,12 @@ def stack(target, low, high, area):
             add(target, VIAS[metal][0], via)
 
 
+# The Lc1 centre-tap pins stand side by side on the top edge, over the left
+# end of the stage-1 vtank pad, so that both lines drop straight onto it.
+LC1V_WIDTH, LC1V_PITCH = 10.0, 12.5
+vtank1 = pin("s1_vtank", TM1).box
+LC1V_X = [vtank1.left + 0.5 + LC1V_WIDTH / 2 + index * LC1V_PITCH for index in range(2)]
+
 # edge pins of the IP and the coils, each on the metal of the route that ends there
 EDGE = {
     "inp": (TM2, box(-90.0, 8.0, -84.0, 18.0)),
@@ -283,8 +289,8 @@ EDGE = {
     "lbn_b": (M4, box(16.375, -45.0, 20.775, -40.0)),
     "lc1p_a": (TM2, box(52.0, 40.0, 58.0, 45.0)),
     "lc1n_a": (TM2, box(52.0, -45.0, 58.0, -40.0)),
-    "lc1p_b": (TM2, box(89.0, 41.75, 92.0, 45.0)),
-    "lc1n_b": (TM2, box(94.0, 41.75, 97.0, 45.0)),
+    "lc1p_b": (TM2, box(LC1V_X[0] - LC1V_WIDTH / 2, 40.0, LC1V_X[0] + LC1V_WIDTH / 2, 45.0)),
+    "lc1n_b": (TM2, box(LC1V_X[1] - LC1V_WIDTH / 2, 40.0, LC1V_X[1] + LC1V_WIDTH / 2, 45.0)),
     "lc2p_a": (TM2, box(RIGHT - 5.0, LC2_Y - 3.0, RIGHT, LC2_Y + 3.0)),
     "lc2p_b": (M5, box(RIGHT - 5.0, LC2V_Y - 3.5, RIGHT, LC2V_Y + 3.5)),
     "lc2n_b": (M5, box(RIGHT - 5.0, -LC2V_Y - 3.5, RIGHT, -LC2V_Y + 3.5)),
@@ -415,16 +421,9 @@ route("cas1_p", M5, 2.0, [(59.5, 5.79), (72.8, 5.79), (72.8, 0.8), (75.5, 0.8)])
 route("cas1_n", M5, 2.0, [(59.5, -5.79), (72.8, -5.79), (72.8, -0.8), (75.5, -0.8)])
 route("lc1_p", TM2, 6.0, [(55.0, 11.7), (55.0, 42.5)], begin=0.0)
 route("lc1_n", TM2, 6.0, [(55.0, -11.7), (55.0, -42.5)], begin=0.0)
-# The two centre-tap lines end 5 um apart on the vtank pad. lc1v_p runs in
-# along the pad and stops flat, and lc1v_n runs above it and drops onto the
-# pad as far beyond that end as its own coil pin lies beyond the p pin, so
-# both lines have one length. They are 3 um wide to fit under the edge.
-vtank1 = pin("s1_vtank", TM1).box
-p_pin, n_pin = EDGE["lc1p_b"][1].center().x, EDGE["lc1n_b"][1].center().x
-p_end = vtank1.left + 2.0
-route("lc1v_p", TM2, 3.0, [(p_pin, 43.25), (p_pin, vtank1.center().y), (p_end, vtank1.center().y)], end=0.0,
-      stack=6.0)
-route("lc1v_n", TM2, 3.0, [(n_pin, 43.25), (p_end + n_pin - p_pin, 43.25), (p_end + n_pin - p_pin, vtank1.center().y)])
+# drop both centre-tap lines onto the vtank pad, each via square inside it
+for name, x in (("lc1v_p", LC1V_X[0]), ("lc1v_n", LC1V_X[1])):
+    route(name, TM2, LC1V_WIDTH, [(x, 45.0), (x, vtank1.top - LC1V_WIDTH / 2)])
 
 # interstage lines on Metal3 from a landing above each Q2 collector to one
 # beside each Cm; both ends are flat, so the wide line stays off the devices

@@ -27,6 +27,8 @@ Q2_LANDING = 1.6      # Metal3 landing beyond each Q2 collector bar, for the int
 Q2_REACH = 4.5        # the same landing beyond the bar's right end
 RF_TOP = 33.0         # inner edge of the frame around the RF part
 GROUP_OFFSET = 40.0   # supply group's inner left edge, right of the Q2 centre
+VTANK_REACH = 31.0    # TopMetal1 vtank pad's left edge, left of xrcm
+VTANK_HEIGHT = 10.0   # the same pad's height, one Lc1 centre-tap line wide
 
 LAYERS = {
     "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0),
@@ -271,6 +273,10 @@ stack(column(pya.DBox(-0.2, rcm_l + 0.12, rcm_w + 0.2, rcm_l + 1.3), "M2", "M4",
              M5=pya.DBox(-2.0, rcm_l + 0.12, rcm_w + 2.0, rcm_l + 4.0),
              TM1=pya.DBox(-2.0, rcm_l + 1.0, rcm_w + 2.0, rcm_l + 4.5)), supply)
 pin("vtank", ["TM1", "M5"], rcm_w / 2, rcm_l + 2.75, supply)
+
+# Widen the vtank pad to the left on TopMetal1, outside both frames, so that
+# both Lc1 centre-tap lines land on it side by side with full via arrays.
+rect("TM1", pya.DBox(rcm_x - VTANK_REACH, group_bottom - 1.0, rcm_x - 1.0, group_bottom + VTANK_HEIGHT - 1.0))
 
 # supply decap over the resistor's vdd end
 cdd_x = snap(rcm_x - 2.0)
