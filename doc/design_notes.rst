@@ -903,12 +903,9 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
    * - q3bp_1, q3bp_2, q3bp_3, q3bp_4, q3bn_1, q3bn_2, q3bn_3, q3bn_4
      - TopMetal1, 3 x 14 um
      - Metal5, 3 x 12 um
-   * - q3ep_1, q3ep_2, q3ep_4, q3en_1, q3en_2, q3en_4
+   * - q3ep_1, q3ep_2, q3ep_3, q3ep_4, q3en_1, q3en_2, q3en_3, q3en_4
      - TopMetal1, 4 x 14 um
      - TopMetal2, 3.9 x 12 um
-   * - q3ep_3, q3en_3
-     - TopMetal1, 4 x 14 um
-     - TopMetal2, 3.9 x 13.5 um
    * - q3cp_1, q3cp_2, q3cp_3, q3cp_4, q3cn_1, q3cn_2, q3cn_3, q3cn_4
      - TopMetal1, 3 x 14 um
      - Metal3, 2.6 x 12 um
@@ -917,7 +914,7 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
      - Metal5, 1 x 6.8 um
    * - e3_p, e3_n
      - TopMetal2, 10 x 10 um
-     - TopMetal2, 3.9 x 9.5 um
+     - TopMetal1, 10 x 5.5 um
    * - x3_p, x3_n
      - TopMetal1, 4 x 15 um
      - TopMetal1, 1.9 x 24.8 um

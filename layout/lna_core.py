@@ -184,9 +184,11 @@ def pin(net, metal):
 
 
 def centre(net, metal):
-    """The label's x and the middle of the pin's height, where its routes run."""
+    """The label's x and the middle of the pin's height at that x, where its routes run."""
     found = pin(net, metal)
-    return found.point.x, found.box.center().y
+    x = found.point.x
+    cut = found.shape & to_region(pya.DBox(x - 0.01, found.box.bottom, x + 0.01, found.box.top))
+    return x, dbox(cut).center().y
 
 
 def leaf_vss(name):
@@ -335,12 +337,16 @@ for net, y in STUBS.items():
     stub_end[net] = (BIAS_X - 7.0, y)
 
 # vss spots where the routes to ground end, by route: centre and half size
-# The e3 spots sit in the third Q3 gap, beside the collector links.
+# The e3 spots sit above the tabs of the centre Q3 emitters, each as large as
+# the via square of a 10 um line, and start 0.5 um beyond the tab so that no
+# vss pin lies under the start of the line.
+E3_START, E3_WIDTH = 13.4, 10.0
+E3_X = STAGE2_X + 65.805
 SPOTS = {
     "le_p": (31.0, 24.0, 2.0, 2.0),
     "le_n": (31.0, -24.0, 2.0, 2.0),
-    "e3_p": (STAGE2_X + 65.8, 12.05, 1.1, 1.3),
-    "e3_n": (STAGE2_X + 65.8, -12.05, 1.1, 1.3),
+    "e3_p": (E3_X, E3_START + 0.5 + E3_WIDTH / 2, E3_WIDTH / 2, E3_WIDTH / 2),
+    "e3_n": (E3_X, -E3_START - 0.5 - E3_WIDTH / 2, E3_WIDTH / 2, E3_WIDTH / 2),
 }
 # Each spot and the IP's vss pin is a Metal3 pad on Via2 over the plane,
 # labelled there: a label on the plane itself would make the whole plane
@@ -443,12 +449,6 @@ for side, chain in S2_CHAINS.items():
             a, b = at(f"s2_{first}_{terminal}", pad), at(f"s2_{second}_{terminal}", pad)
             route(f"q3{terminal}{side}_{index + 1}", metal, width, [a, (b[0], a[1])])
 
-# Start q3ep_3 and q3en_3 left of the pad centre, so that the e3 lines can
-# start to its right.
-for name in ("q3ep_3", "q3en_3"):
-    (x, y), rest = plan[name]["points"][0], plan[name]["points"][1:]
-    plan[name]["points"] = [(x - 1.5, y)] + rest
-
 # plan the stage-2 base feeds, interstage bases, emitter straps and cascodes
 a, b = at("s2_rb2p", M5), at("s2_q3p1_b", M5)
 route("rb2_p", M5, 1.0, [a, (b[0], a[1])])
@@ -461,10 +461,11 @@ x0 = STAGE2_X
 for name, net, pin_net, side in (("b3_p", "s2_b3p", "s2_q3p2_b", 1.0), ("b3_n", "s2_b3n", "s2_q3n4_b", -1.0)):
     a, b = at(net, M4), at(pin_net, M4)
     route(name, M4, 1.9, [a, (a[0], side * 2.165), (b[0], side * 2.165), b], end=0.0)
-for name, net, side in (("e3_p", "s2_q3p2_e", 1.0), ("e3_n", "s2_q3n4_e", -1.0)):
-    a = at(net, TM1, dx=1.5)
+# The e3 lines leave the emitter tabs flat, 1.7 um beyond the collector pads,
+# and end on their vss spots.
+for name, side in (("e3_p", 1.0), ("e3_n", -1.0)):
     spot = SPOTS[name][:2]
-    route(name, TM2, 3.9, [a, (spot[0], a[1]), spot])
+    route(name, TM1, E3_WIDTH, [(spot[0], side * E3_START), spot], begin=0.0)
 a, b = at("s2_q3p3_c", TM1), at("s2_q4p_e", TM1)
 route("x3_p", TM1, 1.9, [a, (x0 + 89.5, a[1]), (x0 + 89.5, b[1]), (b[0] - 8.0, b[1])])
 a, b = at("s2_q3n5_c", TM1), at("s2_q4n_e", TM1)
@@ -653,8 +654,8 @@ planes = ground_plane()
 
 # staggered slits, each covered by the other metal, none under a vss label
 keep_solid = pya.Region()
-for x, y, _, _ in SPOTS.values():
-    keep_solid += to_region(pya.DBox(x - 4.0, y - 4.0, x + 4.0, y + 4.0))
+for x, y, dx, dy in SPOTS.values():
+    keep_solid += to_region(pya.DBox(x - dx - 2.0, y - dy - 2.0, x + dx + 2.0, y + dy + 2.0))
 keep_solid += to_region(VSS_PIN.enlarged(1.0, 1.0))
 slits = {}
 for metal, other, offset in ((M1, M2, 0.0), (M2, M1, 0.5)):

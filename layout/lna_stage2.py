@@ -193,6 +193,7 @@ RING_WIDTH = 2.5
 LANDING_TOP = 26.0     # top of the Metal3 interstage landings, above the axis
 LANE = 3.45            # between the Q3 substrate rings, room for a TopMetal1 track and its spaces
 Q3_ROW = 7.0
+E3_TAB_TOP = 6.9       # top of the centre emitters' tabs above their row, 2.2 um beyond the collector pads
 SIDES = (("p", False), ("n", True))
 
 # place the interstage caps at the left, bottom plates out to pads beside them
@@ -242,6 +243,16 @@ for index, (upper, lower) in enumerate(zip(top_row, bottom_row)):
     hbt(upper, SIZES["q3_nx"], x, Q3_ROW)
     hbt(lower, SIZES["q3_nx"], x, -Q3_ROW, mirror=True)
 rib_right = q3_x + 4 * q3_pitch + q3_pitch - 3.35 + 0.6
+
+# The centre emitters (p2 above the axis, n4 below it) get a TopMetal1 tab
+# that rises in the gap to their right beyond the collector pads, so that a
+# 10 um e3 line can start on metal of its own net. Neck and tab keep 1.65 um
+# from every base and collector pad.
+pad_right = 1.85 * (SIZES["q3_nx"] - 1) + 0.975
+for mirror in (False, True):
+    frame = Frame(q3_x + 2 * q3_pitch, -Q3_ROW if mirror else Q3_ROW, mirror)
+    frame.rect("tm1", pad_right - 0.2, -0.95, pad_right + 1.65, 0.95)
+    frame.rect("tm1", pad_right + 1.65, -0.95, q3_pitch - 0.975 - 1.65, E3_TAB_TOP)
 
 # place the cascode-base decap on the axis with Q4p over it and Q4n under it
 column_left = rib_right + 2.0
