@@ -289,7 +289,7 @@ The input pair stands in two rows in the order of its route chains, p1 p3 p4 p2 
      - pad below xrcas
    * - vtank
      - TopMetal1, Metal5
-     - pad below xrcm, at the lower left of the supply group
+     - pad below xrcm, at the lower left of the supply group, with a 10 um TopMetal1 plate that reaches 31 um left of xrcm for the two Lc1 centre-tap lines
    * - vdd
      - TopMetal1
      - strap joining the xcdd and xcdmp top plates, and the plates themselves, in the supply group
@@ -299,7 +299,7 @@ The input pair stands in two rows in the order of its route chains, p1 p3 p4 p2 
 
 The route reader takes a pin's shape as the whole merged metal that holds its label, so a route must end where the pins below it name one net. For that reason vss is labelled on the Metal2 frame only. The Metal1 strips on the axis and across the supply group are vss as well, but they pass under the casb pad and the vdd plates. End an rfp or rfn route on the tab outside the Cin bottom plate, and an lbp or lbn route on the pad beyond the top plate. The Metal3 and Metal4 labels let a route on those metals end on an HBT without a via stack. The core's ground plane joins the leaf at the frames.
 
-The RF wires left inside the leaf are short. The collector and base stacks rise about 2.5 um from the PCell's bar to their row of TopVia1, and the emitter stack stands on the strap. The longest RF wires are the Q2 landing, which reaches 4.5 um beyond the collector bar, the 5 um of vtank pad between the ends of the two Lc1 centre-tap lines, and the casb strap from the xccas top plate to the centre of the casb pad, 3.8 um of 4 um wide TopMetal1 (about 2 pH). The neck of each Le tab is 1.7 um of 2 um wide TopMetal1. The rfp tab reaches 2.0 um from the top plate to its label and the lbp pad 2.4 um from the bottom plate's edge.
+The RF wires left inside the leaf are short. The collector and base stacks rise about 2.5 um from the PCell's bar to their row of TopVia1, and the emitter stack stands on the strap. The longest RF wires are the Q2 landing, which reaches 4.5 um beyond the collector bar, the 2.5 um of vtank pad between the landings of the two Lc1 centre-tap lines, and the casb strap from the xccas top plate to the centre of the casb pad, 3.8 um of 4 um wide TopMetal1 (about 2 pH). The neck of each Le tab is 1.7 um of 2 um wide TopMetal1. The rfp tab reaches 2.0 um from the top plate to its label and the lbp pad 2.4 um from the bottom plate's edge.
 
 Stacks beside the emitter strap
    Symptom: the first extraction gave 13.5 fF between base and emitter and 12.9 fF between collector and emitter of each cascode. Cause: the collector and base stacks started 0.28 um from the emitter strap and faced it on four metals along its whole 14.8 um. Fix: the collector and base stacks start 1.2 um away and the emitter stack above Metal2 is 1 um wide, which brought both figures to about 5 fF.
@@ -329,7 +329,7 @@ lna_stage2 layout
 
 layout/lna_stage2.py draws the leaf from the kit's SG13_dev PCells, and ``make layout`` writes it to build/gds/lna_stage2.gds. The cell is 160.6 um by 124.3 um. Its upper part holds every RF device with the p side above a horizontal axis and the n side mirrored below it. From left to right it holds the two Cm caps, the two base feeds, the Q3 array, the cascode-base decap with Q4p over it and Q4n under it, xrcas, the two Lc2 de-Q resistors with xrcm between them on the axis, and Cs and Cout at the right edge. A vss ring on Metal2 and Metal3 with substrate ties along its long sides frames that part. The supply decaps and rdmp lie below the ring. The device sizes are kept in one table at the top of the script, and the placement follows from them.
 
-Q3 stands in two rows in the order of its route chains, p1 p4 p2 p5 p3 over n3 n1 n4 n2 n5, at a pitch of 12.0 um: the substrate ring's 8.55 um and a 3.45 um lane, which leaves room between two pad columns for a TopMetal1 track with its spaces. The lower row is the upper row mirrored about the axis, so every p instance faces the n instance of the same place in its chain. Every HBT has three TopMetal1 pads, each over a Metal5 plate of its own, with a full via stack from its terminal: the collector pad on the edge away from the axis, the emitter pad over the emitter strap and the base pad on the edge towards the axis. The emitter pad is 1.9 um tall, room for one row of TopVia2. The base pads of the two rows face each other across a 4.6 um channel, in which a Metal1 substrate tie runs along the axis and joins the ring through a Metal2 and Metal3 rib at each end of the array.
+Q3 stands in two rows in the order of its route chains, p1 p4 p2 p5 p3 over n3 n1 n4 n2 n5, at a pitch of 12.0 um: the substrate ring's 8.55 um and a 3.45 um lane, which leaves room between two pad columns for a TopMetal1 track with its spaces. The lower row is the upper row mirrored about the axis, so every p instance faces the n instance of the same place in its chain. Every HBT has three TopMetal1 pads, each over a Metal5 plate of its own, with a full via stack from its terminal: the collector pad on the edge away from the axis, the emitter pad over the emitter strap and the base pad on the edge towards the axis. The emitter pad is 1.9 um tall, room for one row of TopVia2. The centre emitters (q3p2 and q3n4) carry a TopMetal1 tab that rises in the lane to their right to 1.75 um beyond the collector pads, where the e3 lines start. The rows stand at 10 um from the axis, so the base pads of the two rows face each other across a 10.6 um channel. It holds a 6 um b3 line on each side of the axis over the core's ground, and a Metal1 substrate tie along the axis that joins the ring through a Metal2 and Metal3 rib at each end of the array. The two Rb2 stand beyond the channel, left of the array, and a Metal3 strap under the b3 lines joins their vb2 ends to the vb2 pad on the axis.
 
 .. list-table:: Pins of lna_stage2
    :header-rows: 1
@@ -357,7 +357,7 @@ Q3 stands in two rows in the order of its route chains, p1 p4 p2 p5 p3 over n3 n
      - pad over the end of Rb2 away from the axis
    * - vb2
      - TopMetal1, Metal5
-     - pad on the axis between the two Rb2
+     - pad on the axis between the two Rb2, on the Metal3 strap that joins their ends
    * - casb
      - TopMetal1, Metal5
      - xccas top plate, and a pad on its TopMetal1 tab over the xrcas end
@@ -385,7 +385,7 @@ Q3 stands in two rows in the order of its route chains, p1 p4 p2 p5 p3 over n3 n
 
 The route reader takes a pin's shape as the whole merged metal that holds its label. A MIM bottom plate lies under its top plate's pin, so the pads of outp, outn, vss, b3p and b3n are labelled on TopMetal1 and lower metal only, never on Metal5, and a Metal5 route cannot end on them. The interstage route ends on the Metal3 landing beside Cm. Every HBT and resistor pad carries a Metal5 label too, so a Metal5 route can end on it. You can end a TopMetal1 or TopMetal2 route anywhere on a pad or plate away from the inp and inn top plates.
 
-The RF wires left inside the leaf are short. The collector and base stacks rise 2.0 um and 2.1 um from the PCell's bar to the centre of their nearest TopVia1 row, and the emitter stack stands on the strap. The longest RF wires are the TopMetal1 tab from a Cm top plate to its Metal3 landing, 4.7 um of 10 um wide TopMetal1 over the vss ring, and the 5 um of vtank pad between the ends of the two Lc2 centre-tap lines. The tie from a Cs bottom plate to its vss pad is 2.6 um of 3.5 um wide Metal5 from the MIM edge to the pad's TopVia1 row (about 1.5 pH). The b3p and outp tabs reach 1.9 um and 2.2 um from the MIM edge. One strap carries RF current without ending on a pad: the vtank strap joins the two de-Q resistors across the axis, 35.7 um of Metal1 and Metal2, 1 um wide. Its 35 pH or so adds about 13 ohms of reactance to the 300 ohms of the pair at 60 GHz, and the coils' own vtank routes carry the same differential current.
+The RF wires left inside the leaf are short. The collector and base stacks rise 2.0 um and 2.1 um from the PCell's bar to the centre of their nearest TopVia1 row, and the emitter stack stands on the strap. The longest RF wires are the TopMetal1 tab from a Cm top plate to its Metal3 landing, 4.7 um of 10 um wide TopMetal1 over the vss ring, and the 5 um of vtank pad between the ends of the two Lc2 centre-tap lines. The tie from a Cs bottom plate to its vss pad is 2.6 um of 3.5 um wide Metal5 from the MIM edge to the pad's TopVia1 row (about 1.5 pH). The b3p and outp tabs reach 1.9 um and 2.2 um from the MIM edge. Each e3 tab is a 1.85 um neck of 1.9 um wide TopMetal1 and a 4.9 um wide column that rises 7.4 um beside the collector pad. One strap carries RF current without ending on a pad: the vtank strap joins the two de-Q resistors across the axis, 35.7 um of Metal1 and Metal2, 1 um wide. Its 35 pH or so adds about 13 ohms of reactance to the 300 ohms of the pair at 60 GHz, and the coils' own vtank routes carry the same differential current.
 
 Stacks beside the emitter strap
    Symptom: the first extraction gave 14.7 fF between the collector and the emitter of each cascode. Cause: the collector and base stacks started 0.3 um from the emitter strap and faced it on four metals along its 18.6 um. Fix: the collector and base bars are widened on Metal1, so their stacks start about 1 um from the strap, and the emitter stack above Metal2 stops 1.4 um short of the collector's. That brought the figure to 6.6 fF.
@@ -692,7 +692,7 @@ Routes
 
 There is no search. Every route is planned in the script, as a short list of waypoints or by a rule for a chain family, and drawn as a path with its route:NAME:SIDE label at its first point. Where a route ends on a pin of a lower metal, the script stacks vias from the pin up to the route, placed only where the pin and the path itself enclose them, and the vias of a second route that ends on the same pad skip those already there. Two routes never start within half the wider one's width of each other, because the reader names a route by the path that starts at its label.
 
-Every n route has the layer, width, length and end metals of its p partner. The leaves stand their arrays in chain order, so every chain link runs straight along its row, and the n side of each stage is the mirror image of the p side about the axis, routes included. The exception is the pair lc1v_p and lc1v_n. Both lines end on the stage-1 vtank pad above the strip, so they cannot be mirror images, and they are drawn to equal length instead (see below).
+Every n route has the layer, width, length and end metals of its p partner. The leaves stand their arrays in chain order, so every chain link runs straight along its row, and the n side of each stage is the mirror image of the p side about the axis, routes included. The exception is the pair lc1v_p and lc1v_n. Both lines end on the stage-1 vtank pad above the strip, so they cannot be mirror images about the axis; they drop side by side onto the pad, straight and of one length, instead (see below).
 
 .. list-table:: Metals of the array chains, p and n alike
    :header-rows: 1
@@ -717,10 +717,10 @@ The feeds and lines outside the arrays are planned one by one:
 - lb_p and lb_n come in from the top and bottom edges through the middle gap of stage 1 on Metal4 and end on the Metal4 base bar of q1p3 and q1n1. The Le lines start on the emitter tabs in the same gap, run beside them on TopMetal2 and fold back to vss pads above and below the array.
 - rb1_p and rb1_n are Metal4, under vb1 and vb1s.
 - ist_p and ist_n are 21 um wide Metal3 lines. Each starts with a flat end at the right end of the Metal3 landing over its Q2 collector, rises 10.5 um and crosses past the cascode-base decap and the corridor to the near edge of the landing beside its Cm.
-- b3_p and b3_n run on Metal4 from the landing under each Cm bottom-plate tab into the channel between the Q3 rows and rise onto the base bar of the centre instance (q3p2, q3n4). They pass over Rb2 between the vb2 and rb2 stacks, where the ground is 1.93 um wide, so they are 1.9 um wide.
-- e3_p and e3_n start 1.5 um right of the centre of the q3p2 and q3n4 emitter pads, run into the third Q3 gap and end 5 um away on vss pads beside the collector links. q3ep_3 and q3en_3 start 1.5 um left of the same centres.
+- b3_p and b3_n run on Metal4 from the landing under each Cm bottom-plate tab into the channel between the Q3 rows and rise onto the base bar of the centre instance (q3p2, q3n4). They are 6 um wide, which fills the channel on each side of the axis between the vb2 pad and the ground's edge 0.6 um short of the base bars.
+- e3_p and e3_n start flat on the top of the q3p2 and q3n4 emitter tabs, 10 um wide on TopMetal1, and end 5.2 um away on 10 um vss pads just beyond the tabs, whose via squares take them down to Metal3.
 - cas2_p and cas2_n drop 4.9 um on TopMetal1 from each Q4 base pad into the cascode-base decap's top plate.
-- lc1v_p and lc1v_n end 5 um apart on the stage-1 vtank pad, 3 um wide. lc1v_p drops from its pin to the pad and runs in along it to a flat end. lc1v_n runs above it at 43.25 um and drops onto the pad as far beyond that end as its own pin lies beyond the p pin, so both lines are 19.4 um long.
+- lc1v_p and lc1v_n drop straight from their pins on the top edge onto the stage-1 vtank pad, which reaches 31 um left of xrcm for them. They are 10 um wide at a pitch of 12.5 um and 6 um long, and each lands on 25 TopVia2.
 - lc2_p and lc2_n rise from the Q4 collector pads beside the start of the ml lines and run above them to the right edge. lc2v_p and lc2v_n come in on Metal5 from the right edge between Cs and Cout and end 5 um apart on the stage-2 vtank pad, which spans the axis.
 - The bias lines leave 10 um Metal5 stubs on the bias buses, beyond the TopMetal1 vss that covers the first 12 um of each bus, and rise along the bias's left edge in bus order. vb1 and vb1s turn under stage 1 to the vb1 pad, and vb2 and vb2s go on up the corridor and along the stage-2 axis. Both vcas lines are TopMetal1, which crosses the others. The trim lines run on Metal3 from a landing under their stubs.
 - The three supply routes start on the vdd pin. vdd2 reaches the stage-2 decaps directly, vddb drops onto the bias's vdd strip, and vdd1 climbs the right edge on TopMetal1, under the TopMetal2 output and Lc2 lines, to the stage-1 supply group.
@@ -742,22 +742,22 @@ Where a route is not at its table layer or width, the reason is one of these:
      - TopMetal2, 6 um
      - Metal4, 4.4 um
      - TopMetal2 is taken by the Le lines and the emitter links in the middle gap, vb1 and vb1s cross lb_n on Metal5 and lb_p takes the same metal, and the width keeps the path beside the pads
-   * - e3_p, e3_n, x1, x3
-     - 10 and 4 um
-     - 1.9 to 3.9 um
+   * - x1, x3
+     - 4 um
+     - 1.9 and 2 um
      - over an HBT no ground can be laid, so a path may be only 2 um wider than the pad it leaves, and on TopMetal1 no wider than the pad, or it comes within 1.64 um of the next pad
-   * - lc1v_p, lc1v_n
-     - 10 um
-     - 3 um
-     - two lines must pass between the vtank pad and the strip's edge to end on one pad at one length
+   * - e3_p, e3_n
+     - TopMetal2
+     - TopMetal1
+     - the line starts on the TopMetal1 emitter tab, so it needs no stack at that end
    * - lc2v_p, lc2v_n
      - TopMetal2, 10 um
      - Metal5, 7 um
      - they cross the TopMetal2 cso lines, and the vtank strap, the de-Q resistors and Cout limit the width
    * - b3_p, b3_n
      - Metal3, 15 um
-     - Metal4, 1.9 um
-     - Metal3 is taken by the vss rib at the array's end, and the ground over Rb2 is 1.93 um wide
+     - Metal4, 6 um
+     - Metal3 is taken by the vss rib at the array's end, and the channel between the Q3 rows holds 6 um on each side of the axis over the ground
    * - rb1_p, rb1_n
      - Metal5
      - Metal4
@@ -899,7 +899,7 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
      - Metal3, 0.5 x 12 um
    * - b3_p, b3_n
      - Metal3, 15 x 20 um
-     - Metal4, 1.9 x 39.6 um
+     - Metal4, 6 x 39.5 um
    * - q3bp_1, q3bp_2, q3bp_3, q3bp_4, q3bn_1, q3bn_2, q3bn_3, q3bn_4
      - TopMetal1, 3 x 14 um
      - Metal5, 3 x 12 um
@@ -911,13 +911,13 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
      - Metal3, 2.6 x 12 um
    * - rb2_p, rb2_n
      - Metal5, 1 x 10 um
-     - Metal5, 1 x 6.8 um
+     - Metal5, 1 x 12.1 um
    * - e3_p, e3_n
      - TopMetal2, 10 x 10 um
-     - TopMetal1, 10 x 5.5 um
+     - TopMetal1, 10 x 5.2 um
    * - x3_p, x3_n
      - TopMetal1, 4 x 15 um
-     - TopMetal1, 1.9 x 24.8 um
+     - TopMetal1, 1.9 x 21.8 um
    * - cas2_p, cas2_n
      - Metal5, 2 x 15 um
      - TopMetal1, 2 x 4.8 um

@@ -337,16 +337,18 @@ for net, y in STUBS.items():
     stub_end[net] = (BIAS_X - 7.0, y)
 
 # vss spots where the routes to ground end, by route: centre and half size
-# The e3 spots sit above the tabs of the centre Q3 emitters, each as large as
-# the via square of a 10 um line, and start 0.5 um beyond the tab so that no
-# vss pin lies under the start of the line.
-E3_START, E3_WIDTH = 13.4, 10.0
+# The e3 spots sit just above the tabs of the centre Q3 emitters, each as
+# large as the via square of a 10 um line. The lines start 0.1 um inside the
+# tab and the spots 0.1 um beyond it, so no vss pin lies under a line's start
+# and the spot keeps its space to the stage-2 ring.
+E3_WIDTH = 10.0
 E3_X = STAGE2_X + 65.805
+E3_START = pin("s2_q3p2_e", TM1).box.top - 0.1
 SPOTS = {
     "le_p": (31.0, 24.0, 2.0, 2.0),
     "le_n": (31.0, -24.0, 2.0, 2.0),
-    "e3_p": (E3_X, E3_START + 0.5 + E3_WIDTH / 2, E3_WIDTH / 2, E3_WIDTH / 2),
-    "e3_n": (E3_X, -E3_START - 0.5 - E3_WIDTH / 2, E3_WIDTH / 2, E3_WIDTH / 2),
+    "e3_p": (E3_X, E3_START + 0.2 + E3_WIDTH / 2, E3_WIDTH / 2, E3_WIDTH / 2),
+    "e3_n": (E3_X, -E3_START - 0.2 - E3_WIDTH / 2, E3_WIDTH / 2, E3_WIDTH / 2),
 }
 # Each spot and the IP's vss pin is a Metal3 pad on Via2 over the plane,
 # labelled there: a label on the plane itself would make the whole plane
@@ -450,19 +452,19 @@ for side, chain in S2_CHAINS.items():
             route(f"q3{terminal}{side}_{index + 1}", metal, width, [a, (b[0], a[1])])
 
 # plan the stage-2 base feeds, interstage bases, emitter straps and cascodes
-a, b = at("s2_rb2p", M5), at("s2_q3p1_b", M5)
-route("rb2_p", M5, 1.0, [a, (b[0], a[1])])
-a, b = at("s2_rb2n", M5), at("s2_q3n3_b", M5)
-route("rb2_n", M5, 1.0, [a, (b[0], a[1])])
+# The rb2 lines come down between the left rib and the first Q3 column.
+for name, net, pin_net in (("rb2_p", "s2_rb2p", "s2_q3p1_b"), ("rb2_n", "s2_rb2n", "s2_q3n3_b")):
+    a, b = at(net, M5), at(pin_net, M5)
+    route(name, M5, 1.0, [a, (STAGE2_X + 32.0, a[1]), (STAGE2_X + 32.0, b[1]), b])
 x0 = STAGE2_X
-# The b3 lines run on Metal4 in the channel between the rows and rise onto
-# the centre base bar. They pass over Rb2 between the vb2 and rb2 stacks,
-# where the ground is 1.93 um wide.
+# The b3 lines run on Metal4 in the channel between the rows, over the vb2
+# strap, and rise onto the centre base bar.
+B3_Y, B3_WIDTH = 3.9, 6.0
 for name, net, pin_net, side in (("b3_p", "s2_b3p", "s2_q3p2_b", 1.0), ("b3_n", "s2_b3n", "s2_q3n4_b", -1.0)):
     a, b = at(net, M4), at(pin_net, M4)
-    route(name, M4, 1.9, [a, (a[0], side * 2.165), (b[0], side * 2.165), b], end=0.0)
-# The e3 lines leave the emitter tabs flat, 1.7 um beyond the collector pads,
-# and end on their vss spots.
+    route(name, M4, B3_WIDTH, [(a[0], side * B3_Y), (b[0], side * B3_Y), b], begin=1.5, end=0.0)
+# The e3 lines leave the emitter tabs flat, 1.65 um beyond the collector
+# pads, and end on their vss spots.
 for name, side in (("e3_p", 1.0), ("e3_n", -1.0)):
     spot = SPOTS[name][:2]
     route(name, TM1, E3_WIDTH, [(spot[0], side * E3_START), spot], begin=0.0)

@@ -192,8 +192,9 @@ def mirrored(y, height, mirror):
 RING_WIDTH = 2.5
 LANDING_TOP = 26.0     # top of the Metal3 interstage landings, above the axis
 LANE = 3.45            # between the Q3 substrate rings, room for a TopMetal1 track and its spaces
-Q3_ROW = 7.0
-E3_TAB_TOP = 6.9       # top of the centre emitters' tabs above their row, 2.2 um beyond the collector pads
+Q3_ROW = 10.0          # rows apart by a 6 um b3 line each side of the axis, on its ground
+E3_TAB_TOP = 6.45      # top of the centre emitters' tabs above their row, 1.75 um beyond the collector pads
+RB2_Y = 9.1            # start of each base feed's body, beyond the b3 line's ground
 SIDES = (("p", False), ("n", True))
 
 # place the interstage caps at the left, bottom plates out to pads beside them
@@ -218,18 +219,23 @@ for side, mirror in SIDES:
     frame.rect("m3", -9.7, 13.0, -3.7, LANDING_TOP)
     frame.label("in" + side, -8.2, LANDING_TOP - 1.5, ("m3_text",))
 
-# place the base feeds with their vb2 ends meeting on the axis
+# Place the base feeds beyond the channel of the b3 lines, their vb2 ends
+# joined to the pad on the axis by a Metal3 strap. Nothing below Metal3
+# crosses the channel, so the lines keep their Metal1 and Metal2 ground.
 rb2_x = b3_left + 5.5
 w, l = SIZES["rb2"]
 for side, mirror in SIDES:
     frame = Frame(rb2_x, 0.0, mirror)
-    pcell("rppd", rb2_x, -1.4 if mirror else 1.4, mirror, w=f"{w}u", l=f"{l}u")
-    contact = 1.4 + l + 0.13
+    pcell("rppd", rb2_x, -RB2_Y if mirror else RB2_Y, mirror, w=f"{w}u", l=f"{l}u")
+    foot = RB2_Y - 0.13
+    frame.rect("m1", 0.02, foot - 1.2, w - 0.02, foot)
+    frame.stack("m1", "m3", 0.0, foot - 1.2, w, foot - 0.3)
+    contact = RB2_Y + l + 0.13
     frame.rect("m1", 0.02, contact, w - 0.02, contact + 1.2)
     frame.stack("m1", "m5", 0.0, contact + 0.3, w, contact + 1.2)
     frame.pad("rb2" + side, -0.8, contact - 0.3, 2.0, contact + 2.2)
-rect("m1", rb2_x + 0.02, -1.27, rb2_x + w - 0.02, 1.27)
-stack("m1", "m5", rb2_x, -0.6, rb2_x + w, 0.6)
+rect("m3", rb2_x, -RB2_Y + 0.43, rb2_x + w, RB2_Y - 0.43)
+stack("m3", "m5", rb2_x, -0.6, rb2_x + w, 0.6)
 pad("vb2", rb2_x - 0.75, -1.0, rb2_x + 1.25, 1.0)
 
 # place Q3 in chain order, p1 p4 p2 p5 p3 over n3 n1 n4 n2 n5, the lower row mirrored
