@@ -704,13 +704,13 @@ Every n route has the layer, width, length and end metals of its p partner. The 
      - Metal5, 3 um
      - Metal5, 3 um
    * - emitters
-     - TopMetal2, 4 um
-     - TopMetal2, 3.9 um
+     - TopMetal1, 2 um
+     - TopMetal1, 1.9 um
    * - collectors
      - Metal3, 3 um
      - Metal3, 2.6 um
 
-A link starts at the label of one pad and ends at the label of the next pad in its row, 13.85 um away in stage 1 and 12 um in stage 2. The three links between two pads run parallel and never cross, so each terminal could take any metal. An emitter pad is 2 um tall (1.9 um in stage 2) and stands 1.65 um from the pads beside it, so a 4 um emitter link must be on TopMetal2. The collector and base links land on the Metal3 and Metal5 of their stacks without vias.
+A link starts at the label of one pad and ends at the label of the next pad in its row, 13.85 um away in stage 1 and 12 um in stage 2. The three links between two pads run parallel and never cross, so each terminal could take any metal. An emitter pad is 2 um tall (1.9 um in stage 2) and stands 1.65 um from the pads beside it, so an emitter link on TopMetal1 is as wide as the pad. A 4 um link would have to be on TopMetal2, where the pad holds only one row of TopVia2 at each end, so the links stay on TopMetal1 without stacks. The collector and base links land on the Metal3 and Metal5 of their stacks without vias.
 
 The feeds and lines outside the arrays are planned one by one:
 
@@ -848,10 +848,10 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
      - Metal5, 3 x 13.8 um
    * - q1ep_1, q1ep_3, q1en_1, q1en_3
      - TopMetal1, 4 x 15 um
-     - TopMetal2, 4 x 13.8 um
+     - TopMetal1, 2 x 13.8 um
    * - q1ep_2, q1en_2
      - TopMetal1, 4 x 10 um
-     - TopMetal2, 4 x 13.8 um
+     - TopMetal1, 2 x 13.8 um
    * - q1cp_1, q1cp_3, q1cn_1, q1cn_3
      - TopMetal1, 3 x 15 um
      - Metal3, 3 x 13.8 um
@@ -905,7 +905,7 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
      - Metal5, 3 x 12 um
    * - q3ep_1, q3ep_2, q3ep_3, q3ep_4, q3en_1, q3en_2, q3en_3, q3en_4
      - TopMetal1, 4 x 14 um
-     - TopMetal2, 3.9 x 12 um
+     - TopMetal1, 1.9 x 12 um
    * - q3cp_1, q3cp_2, q3cp_3, q3cp_4, q3cn_1, q3cn_2, q3cn_3, q3cn_4
      - TopMetal1, 3 x 14 um
      - Metal3, 2.6 x 12 um

@@ -387,10 +387,12 @@ def at(net, metal, dx=0.0, dy=0.0):
 
 # Stage-1 input pair in chain order, p1 p3 p4 p2 over n3 n1 n2 n4. Every
 # link runs straight along its row, the n links as mirror images of the p
-# links on the same metals: bases Metal5, emitters TopMetal2 on the TopMetal1
-# pads, collectors Metal3 on the collector bars.
+# links on the same metals: bases Metal5, emitters TopMetal1 as wide as their
+# pads, collectors Metal3 on the collector bars. The emitter links stay on the
+# pads' own metal, because a pad 2 um tall holds only one TopVia2 row for a
+# TopMetal2 link.
 S1_CHAINS = {"p": ["q1p1", "q1p3", "q1p4", "q1p2"], "n": ["q1n3", "q1n1", "q1n2", "q1n4"]}
-S1_TERMINALS = {"b": (M5, 3.0, M5), "e": (TM2, 4.0, TM1), "c": (M3, 3.0, M3)}
+S1_TERMINALS = {"b": (M5, 3.0, M5), "e": (TM1, 2.0, TM1), "c": (M3, 3.0, M3)}
 for side, chain in S1_CHAINS.items():
     for terminal, (metal, width, pad) in S1_TERMINALS.items():
         for index, (first, second) in enumerate(zip(chain, chain[1:])):
@@ -444,7 +446,7 @@ for name, side in (("ist_p", 1.0), ("ist_n", -1.0)):
 # Stage-2 output pair in chain order, p1 p4 p2 p5 p3 over n3 n1 n4 n2 n5,
 # every link straight along its row as in stage 1.
 S2_CHAINS = {"p": ["q3p1", "q3p4", "q3p2", "q3p5", "q3p3"], "n": ["q3n3", "q3n1", "q3n4", "q3n2", "q3n5"]}
-S2_TERMINALS = {"b": (M5, 3.0, M5), "e": (TM2, 3.9, TM1), "c": (M3, 2.6, M3)}
+S2_TERMINALS = {"b": (M5, 3.0, M5), "e": (TM1, 1.9, TM1), "c": (M3, 2.6, M3)}
 for side, chain in S2_CHAINS.items():
     for terminal, (metal, width, pad) in S2_TERMINALS.items():
         for index, (first, second) in enumerate(zip(chain, chain[1:])):
