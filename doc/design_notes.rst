@@ -1086,3 +1086,35 @@ The interstage feed costs the most. lc1 and the 3 um lc1v add about 7 pH to a ta
      - 8.07
 
 So the rows cannot be closed on these lines by the matching networks alone. The routes of the interstage and the stage-2 input must come closer to their table first. Until then the rows stay on the estimated lines and the drawn lines stand in signoff/pending as drawn_lines.
+
+The lines that cost the most were then widened: lc1v to 10 um of TopMetal2 on 25 TopVia2, e3 to 10 um of TopMetal1 without the stack at the emitter, b3 to 6 um of Metal4, and the Q1 and Q3 emitter links onto the pads' TopMetal1 (see Routes of the core). The coils are unchanged (96, 14 and 64 pH). sp and noise on the lines read back from that core give:
+
+.. list-table:: Widened lines, sp and noise
+   :header-rows: 1
+
+   * - corner
+     - Sdd21 at 60 GHz (dB)
+     - peak (GHz)
+     - worst Sdd11 (dB)
+     - worst Sdd22 (dB)
+     - Scd21 at 60 GHz (dB)
+   * - typical
+     - 18.10
+     - 58.02
+     - -9.23
+     - -8.77
+     - -44.79
+   * - slow_hot
+     - 12.55
+     - 55.87
+     - -9.62
+     - -7.77
+     - -50.77
+   * - fast_cold
+     - 22.40
+     - 59.90
+     - -8.60
+     - -9.99
+     - -40.08
+
+NF at slow_hot is 6.59 dB. Against the mirrored core the gain at 60 GHz is 4.9 dB higher at typical and 3.9 dB at slow_hot, and the peak is 4.8 GHz higher. Scd21 rose with the gain, by the same 5.5 dB at fast_cold. Sdd22 is 0.6 dB worse at typical and misses its -10 dB row at all three corners. The interstage line (49.1 um against 40 um) and the b3 lines (39.5 um against 20 um) are still longer than their table, so the rows stay on the estimated lines for now.

@@ -53,7 +53,7 @@ Every binding row holds, except model_gain, which stands in signoff/pending. Ita
 
 ![The drawn lna_core: stage 1 and stage 2 on the axis at the top, lna_bias below](doc/plots/lna_core.png)
 
-What was not run: no row uses the lines of the drawn lna_core. On those lines Sdd21 at 60 GHz falls to 13.2 dB at typical and 8.7 dB at slow_hot with the peak at 53 GHz, and resizing the coils alone does not bring it back, so the resizing on drawn lines, the last step of the technique, has not happened (drawn_lines in signoff/pending; figures in the design notes). The real-number model, its bench and the datasheet do not exist yet, and no planted fault moves a figure of the model. The dc and startup benches are checked by reading their logs, not by unit tests on circuits with known answers.
+What was not run: no row uses the lines of the drawn lna_core. On those lines Sdd21 at 60 GHz is 18.1 dB at typical and 12.5 dB at slow_hot with the peak at 58.0 GHz, and Sdd22 misses its row, so the resizing on drawn lines, the last step of the technique, has not happened (drawn_lines in signoff/pending; figures in the design notes). The real-number model, its bench and the datasheet do not exist yet, and no planted fault moves a figure of the model. The dc and startup benches are checked by reading their logs, not by unit tests on circuits with known answers.
 
 ## Getting started
 
