@@ -281,14 +281,19 @@ LC1V_WIDTH, LC1V_PITCH = 10.0, 12.5
 vtank1 = pin("s1_vtank", TM1).box
 LC1V_X = [vtank1.left + 0.5 + LC1V_WIDTH / 2 + index * LC1V_PITCH for index in range(2)]
 
+# The lb feeds drop from the top and bottom edges down the gap between the
+# first two Q1 columns, onto the base landings there.
+LB_WIDTH = 6.0
+LB_X = (pin("s1_q1p1_e", TM1).point.x + pin("s1_q1p3_e", TM1).point.x) / 2
+
 # edge pins of the IP and the coils, each on the metal of the route that ends there
 EDGE = {
     "inp": (TM2, box(-90.0, 8.0, -84.0, 18.0)),
     "inn": (TM2, box(-90.0, -18.0, -84.0, -8.0)),
     "lbp_a": (TM2, box(-24.28, 40.0, -18.28, 45.0)),
     "lbn_a": (TM2, box(-24.28, -45.0, -18.28, -40.0)),
-    "lbp_b": (M4, box(16.375, 40.0, 20.775, 45.0)),
-    "lbn_b": (M4, box(16.375, -45.0, 20.775, -40.0)),
+    "lbp_b": (TM2, box(LB_X - LB_WIDTH / 2, 40.0, LB_X + LB_WIDTH / 2, 45.0)),
+    "lbn_b": (TM2, box(LB_X - LB_WIDTH / 2, -45.0, LB_X + LB_WIDTH / 2, -40.0)),
     "lc1p_a": (TM2, box(52.0, 40.0, 58.0, 45.0)),
     "lc1n_a": (TM2, box(52.0, -45.0, 58.0, -40.0)),
     "lc1p_b": (TM2, box(LC1V_X[0] - LC1V_WIDTH / 2, 40.0, LC1V_X[0] + LC1V_WIDTH / 2, 45.0)),
@@ -401,15 +406,18 @@ for side, chain in S1_CHAINS.items():
 s1_columns = [at(f"s1_{name}_e", TM1)[0] for name in S1_CHAINS["p"]]
 s1_gaps = [(a + b) / 2 for a, b in zip(s1_columns, s1_columns[1:])]
 
-# plan the stage-1 base and coil feeds and the Le lines in the middle gap
-# The rb1 and lb feeds are on Metal4, under vb1 and vb1s.
+# plan the stage-1 base and coil feeds, and the Le lines in the middle gap
+# The rb1 feeds are on Metal4, under vb1 and vb1s.
 lane = s1_gaps[1]
 for name, net, pin_net in (("rb1_p", "s1_rb1p", "s1_q1p1_b"), ("rb1_n", "s1_rb1n", "s1_q1n3_b")):
     a, b = at(net, M4), at(pin_net, M4)
     route(name, M4, 1.0, [a, (-3.5, a[1]), (-3.5, b[1]), b])
-for name, net, side in (("lb_p", "s1_q1p3_b", 1.0), ("lb_n", "s1_q1n1_b", -1.0)):
-    b = at(net, M4)
-    route(name, M4, 4.4, [(lane - 2.2, side * 42.5), (lane - 2.2, b[1]), b])
+# The lb lines run straight down the first gap onto the base landings. Each
+# line ends flush with its landing's edge at the axis, so its three rows of
+# TopVia2 fit and the two lines keep 2 um apart.
+lb_end = pin("s1_q1p3_b", TM1).box.bottom + LB_WIDTH / 2
+for name, side in (("lb_p", 1.0), ("lb_n", -1.0)):
+    route(name, TM2, LB_WIDTH, [(LB_X, side * 42.5), (LB_X, side * lb_end)])
 # The Le lines start on the emitter tabs in the middle lane, flat, and fold
 # back to their vss spots, 8 um wide.
 for name, net, side in (("le_p", "s1_q1p3_e", 1.0), ("le_n", "s1_q1n1_e", -1.0)):
@@ -425,8 +433,10 @@ a = at("s1_lbp", TM1)
 route("cin_p", TM2, 6.0, [a, (a[0], 42.5)])
 a = at("s1_lbn", TM1)
 route("cin_n", TM2, 6.0, [a, (a[0], -42.5)])
-route("x1_p", TM1, 2.0, [at("s1_q1p2_c", TM1), (47.0, 12.9), (47.0, 9.0), (55.0, 9.0)])
-route("x1_n", TM1, 2.0, [at("s1_q1n4_c", TM1), (47.0, -12.9), (47.0, -9.0), (55.0, -9.0)])
+a = at("s1_q1p2_c", TM1)
+route("x1_p", TM1, 2.0, [a, (47.0, a[1]), (47.0, 9.0), (55.0, 9.0)])
+a = at("s1_q1n4_c", TM1)
+route("x1_n", TM1, 2.0, [a, (47.0, a[1]), (47.0, -9.0), (55.0, -9.0)])
 route("cas1_p", M5, 2.0, [(59.5, 5.79), (72.8, 5.79), (72.8, 0.8), (75.5, 0.8)])
 route("cas1_n", M5, 2.0, [(59.5, -5.79), (72.8, -5.79), (72.8, -0.8), (75.5, -0.8)])
 route("lc1_p", TM2, 6.0, [(55.0, 11.7), (55.0, 42.5)], begin=0.0)

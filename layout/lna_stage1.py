@@ -20,6 +20,7 @@ Q1_ROWS = [["p1", "p3", "p4", "p2"], ["n3", "n1", "n2", "n4"]]
 
 GRID = 0.005
 ROW_Y = 9.0           # row centres at +-ROW_Y, the n row mirrored about y = 0
+Q1_ROW_Y = 9.5        # the same for the input pair, which the lb landings push out
 RING_GAP = 3.45       # between neighbouring HBT substrate rings
 PAD_OVERHANG = 0.2    # TopMetal1 pad beyond the emitter strap
 FRAME = 2.0           # width of the vss frame
@@ -167,17 +168,28 @@ q1_width = 8.55 + 1.85 * (Q1_NX - 1)
 q1_pitch = q1_width + RING_GAP
 for row, names in enumerate(Q1_ROWS):
     for index, suffix in enumerate(names):
-        npn(f"q1{suffix}", Q1_NX, index * q1_pitch, ROW_Y if row == 0 else -ROW_Y, row == 1)
-        lower_landings(f"q1{suffix}", Q1_NX, index * q1_pitch, ROW_Y if row == 0 else -ROW_Y, row == 1)
+        npn(f"q1{suffix}", Q1_NX, index * q1_pitch, Q1_ROW_Y if row == 0 else -Q1_ROW_Y, row == 1)
+        lower_landings(f"q1{suffix}", Q1_NX, index * q1_pitch, Q1_ROW_Y if row == 0 else -Q1_ROW_Y, row == 1)
 q1_right = 3 * q1_pitch + q1_width / 2
 
 # The two emitters that the Le lines leave (p3 above the axis, n1 below it)
 # get a TopMetal1 tab in the middle lane, so that an 8 um line can start on
 # metal of its own net. The neck keeps 1.65 um from the base and collector pads.
 pad_right = q1_pitch + 2.05
-for y in (ROW_Y, -ROW_Y):
+for y in (Q1_ROW_Y, -Q1_ROW_Y):
     rect("TM1", pya.DBox(pad_right - 0.2, y - 1.0, pad_right + 1.7, y + 1.0))
     rect("TM1", pya.DBox(pad_right + 1.7, y - 4.0, pad_right + 5.7, y + 4.0))
+
+# The two bases that the lb lines feed get a TopMetal1 landing in the gap to
+# their left, between the emitter chain and the axis, for a 6 um TopMetal2
+# line on three rows of TopVia2. Three rows need 5.82 um, which sets Q1_ROW_Y:
+# the landing keeps 1.65 um from the emitter chain and stops 1 um short of
+# the axis, where the TopMetal2 lines keep their 2 um from their mirrors.
+pad_left = q1_pitch - 2.05
+gap = q1_pitch / 2
+for mirrored in (False, True):
+    trans = pya.DTrans(0, mirrored, 0.0, 0.0)
+    rect("TM1", pya.DBox(gap - 3.125, 1.0, pad_left + 1.0, Q1_ROW_Y - 2.65), trans)
 
 # cascodes beside the array
 q2_width = 8.55 + 1.85 * (Q2_NX - 1)
