@@ -403,6 +403,13 @@ for side, chain in S1_CHAINS.items():
         for index, (first, second) in enumerate(zip(chain, chain[1:])):
             a, b = at(f"s1_{first}_{terminal}", pad), at(f"s1_{second}_{terminal}", pad)
             route(f"q1{terminal}{side}_{index + 1}", metal, width, [a, (b[0], a[1])])
+
+# Lift the collector links clear of the Le tabs onto the pads' TopMetal1, as
+# tall as the pads, because a thin Metal3 link adds loss in the tank.
+for side, chain in S1_CHAINS.items():
+    for index in (0, 2):
+        a, b = at(f"s1_{chain[index]}_c", TM1), at(f"s1_{chain[index + 1]}_c", TM1)
+        route(f"q1c{side}_{index + 1}", TM1, 2.5, [a, (b[0], a[1])])
 s1_columns = [at(f"s1_{name}_e", TM1)[0] for name in S1_CHAINS["p"]]
 s1_gaps = [(a + b) / 2 for a, b in zip(s1_columns, s1_columns[1:])]
 
@@ -462,6 +469,12 @@ for side, chain in S2_CHAINS.items():
         for index, (first, second) in enumerate(zip(chain, chain[1:])):
             a, b = at(f"s2_{first}_{terminal}", pad), at(f"s2_{second}_{terminal}", pad)
             route(f"q3{terminal}{side}_{index + 1}", metal, width, [a, (b[0], a[1])])
+
+# Lift the collector links clear of the e3 tabs onto the pads' TopMetal1.
+for side, chain in S2_CHAINS.items():
+    for index in (0, 1, 3):
+        a, b = at(f"s2_{chain[index]}_c", TM1), at(f"s2_{chain[index + 1]}_c", TM1)
+        route(f"q3c{side}_{index + 1}", TM1, 2.1, [a, (b[0], a[1])])
 
 # plan the stage-2 base feeds, interstage bases, emitter straps and cascodes
 # The rb2 lines come down between the left rib and the first Q3 column.
