@@ -169,8 +169,11 @@ Compression
       * - Rb2 about 550 ohm, Q1 4.8 mA a side (leaves of commit 149b9df)
         - -19.04
         - -19.41
+      * - leaves of commit d550091 (arrays in chain order)
+        - -18.82
+        - -19.27
 
-   On that circuit the first two runs of `make p1db-settled` did not finish, one at its 60-minute limit and one still running after 180 minutes, both on Sparse 1.3. With KLU (see the next note) the 400-cycle run took about 65 minutes and gave -19.41 dBm against -19.04 dBm at 40 cycles, a gap of 0.37 dB, inside the 0.5 dB asked for. A single copy at -19 dBm run for 250 cycles shows why the gap closed: the stage-1 base and vb1 stay within 0.4 mV of their operating point, the stage-2 base moves by about 3 mV within 20 cycles and then holds, and the compression at -19 dBm reads 1.04 dB after 40 cycles and 1.10 to 1.15 dB from 80 cycles on. Between the second and the third row the stage-1 current, the references and the matching networks all changed, so no single change is named as the cause.
+   On that circuit the first two runs of `make p1db-settled` did not finish, one at its 60-minute limit and one still running after 180 minutes, both on Sparse 1.3. With KLU (see the next note) the 400-cycle run took about 65 minutes and gave -19.41 dBm against -19.04 dBm at 40 cycles, a gap of 0.37 dB, inside the 0.5 dB asked for. A single copy at -19 dBm run for 250 cycles shows why the gap closed: the stage-1 base and vb1 stay within 0.4 mV of their operating point, the stage-2 base moves by about 3 mV within 20 cycles and then holds, and the compression at -19 dBm reads 1.04 dB after 40 cycles and 1.10 to 1.15 dB from 80 cycles on. Between the second and the third row the stage-1 current, the references and the matching networks all changed, so no single change is named as the cause. On the leaves of commit d550091 the 400-cycle run (``make p1db-settled``, 59 minutes) gave -19.27 dBm against -18.82 dBm at 40 cycles in the sign-off run of the same leaves, a gap of 0.45 dB.
 
 Compression bench at fast_cold and 1.98 V
    Symptom: on the extracted leaves the p1db bench finishes in about 7 minutes at typical (1.8 V and 1.98 V) but not at fast_cold and 1.98 V, the only other place where it runs (for the project row vce_peak). It had not finished after 10 or 30 minutes in CI, nor after 45 minutes in a trial of its own. Trials with the levels moved to -40, -23, -21, -19, -17 and -14 dBm, with half the points a cycle, with reltol=1e-3 and with trapezoidal integration had not finished after 8 to 16 minutes either.
@@ -252,7 +255,7 @@ lna_stage1 layout
 
 layout/lna_stage1.py draws the leaf from the kit's SG13_dev PCells, and ``make layout`` writes it to build/gds/lna_stage1.gds. The cell is 244.4 um by 138.0 um. Its RF part has the p side above a horizontal axis and the n side as its mirror image below it. From left to right it holds the two input DC blocks, the two base feeds, the input pair, the two cascodes, and the cascode-base decap with its feed resistor, inside a vss frame. The supply group (xcdd, xcdmp, xrdmp, and xrcm with the vtank pad at its lower end) stands above the RF frame, 40 um right of the Q2 centre, in a frame of its own that shares the RF frame's top band. The corridor beside the cascode-base decap is therefore free for the core's Metal3 interstage lines. The device sizes are kept in one table at the top of the script, and the placement follows from them.
 
-The input pair stands in two rows in the order of its route chains, p1 p3 p4 p2 over n3 n1 n2 n4, at a pitch of 13.85 um. The lower row is the upper row mirrored about the axis, so every p instance faces the n instance of the same place in its chain, and each chain link of the core runs straight along one row. Q2p and Q2n continue the two rows. The p and n halves share their centroid in x but not in y, and they stand 18 um apart. Every HBT has three TopMetal1 pads with a full via stack from its terminal: the collector pad on the outer edge, the emitter pad over the emitter strap and the base pad on the edge towards the axis. The base pads of the two rows face each other across a 7.7 um channel, in which a Metal1 vss strip with substrate ties runs along the axis.
+The input pair stands in two rows in the order of its route chains, p1 p3 p4 p2 over n3 n1 n2 n4, at a pitch of 13.85 um. The lower row is the upper row mirrored about the axis, so every p instance faces the n instance of the same place in its chain, and each chain link of the core runs straight along one row. Q2p and Q2n continue the two rows, 0.5 um nearer the axis. The p and n halves share their centroid in x but not in y, and the Q1 rows stand 19 um apart, so that the lb landings beside q1p3 and q1n1 hold three rows of TopVia2. Every HBT has three TopMetal1 pads with a full via stack from its terminal: the collector pad on the outer edge, the emitter pad over the emitter strap and the base pad on the edge towards the axis. The base pads of the two Q1 rows face each other across an 8.7 um channel, in which a Metal1 vss strip with substrate ties runs along the axis.
 
 .. list-table:: Pins of lna_stage1
    :header-rows: 1
@@ -274,7 +277,7 @@ The input pair stands in two rows in the order of its route chains, p1 p3 p4 p2 
      - pad over the emitter strap, which for q1p3 and q1n1 carries a 4 um by 8 um TopMetal1 tab in the middle lane, where the Le lines start
    * - q1*_b, q2p_b, q2n_b
      - TopMetal1, Metal5, Metal4
-     - pad on the HBT's edge towards the axis, and Metal4 on the base bar
+     - pad on the HBT's edge towards the axis, and Metal4 on the base bar, which for q1p3 and q1n1 carries a TopMetal1 landing into the gap to its left, where the lb lines land
    * - rb1p, rb1n
      - TopMetal1, Metal5, Metal4
      - pad over the end of Rb1 away from the axis
@@ -661,10 +664,10 @@ The outline is the union of four boxes: the stage strip (x from -90 to 283 um, y
      - TopMetal2
      - left, 13 um above and below the axis
    * - lbp_a, lbp_b, lc1p_a, lc1p_b, lc1n_b
-     - TopMetal2 (lbp_b Metal4)
-     - top of the strip, lc1p_b and lc1n_b 3 um wide beside the supply group
+     - TopMetal2
+     - top of the strip, lbp_b 6 um wide over the first gap of stage 1, lc1p_b and lc1n_b side by side above the stage-1 vtank pad
    * - lbn_a, lbn_b, lc1n_a
-     - TopMetal2 (lbn_b Metal4)
+     - TopMetal2
      - bottom of the strip
    * - lc2p_a, lc2n_a
      - TopMetal2
@@ -707,14 +710,14 @@ Every n route has the layer, width, length and end metals of its p partner. The 
      - TopMetal1, 2 um
      - TopMetal1, 1.9 um
    * - collectors
-     - Metal3, 3 um
-     - Metal3, 2.6 um
+     - TopMetal1, 2.5 um (Metal3, 3 um, under the Le tabs)
+     - TopMetal1, 2.1 um (Metal3, 2.6 um, under the e3 tabs)
 
-A link starts at the label of one pad and ends at the label of the next pad in its row, 13.85 um away in stage 1 and 12 um in stage 2. The three links between two pads run parallel and never cross, so each terminal could take any metal. An emitter pad is 2 um tall (1.9 um in stage 2) and stands 1.65 um from the pads beside it, so an emitter link on TopMetal1 is as wide as the pad. A 4 um link would have to be on TopMetal2, where the pad holds only one row of TopVia2 at each end, so the links stay on TopMetal1 without stacks. The collector and base links land on the Metal3 and Metal5 of their stacks without vias.
+A link starts at the label of one pad and ends at the label of the next pad in its row, 13.85 um away in stage 1 and 12 um in stage 2. The three links between two pads run parallel and never cross, so each terminal could take any metal. An emitter pad is 2 um tall (1.9 um in stage 2) and stands 1.65 um from the pads beside it, so an emitter link on TopMetal1 is as wide as the pad. A 4 um link would have to be on TopMetal2, where the pad holds only one row of TopVia2 at each end, so the links stay on TopMetal1 without stacks. The collector links run on the TopMetal1 of their pads too, as tall as the pads, except the one link of each row that the Le tab (stage 1) or the e3 tab (stage 2) crosses, which stays on the Metal3 of the collector stack. The base links land on the Metal5 of their stacks without vias.
 
 The feeds and lines outside the arrays are planned one by one:
 
-- lb_p and lb_n come in from the top and bottom edges through the middle gap of stage 1 on Metal4 and end on the Metal4 base bar of q1p3 and q1n1. The Le lines start on the emitter tabs in the same gap, run beside them on TopMetal2 and fold back to vss pads above and below the array.
+- lb_p and lb_n come straight in from the top and bottom edges through the first gap of stage 1 (between q1p1 and q1p3) on 6 um TopMetal2 and land on 9 TopVia2 over a TopMetal1 landing that the base pads of q1p3 and q1n1 carry into that gap. The Q1 rows stand 9.5 um from the axis to give the landing its three via rows. The Le lines start on the emitter tabs in the middle gap, run up it on TopMetal2 and fold back to vss pads above and below the array.
 - rb1_p and rb1_n are Metal4, under vb1 and vb1s.
 - ist_p and ist_n are 21 um wide Metal3 lines. Each starts with a flat end at the right end of the Metal3 landing over its Q2 collector, rises 10.5 um and crosses past the cascode-base decap and the corridor to the near edge of the landing beside its Cm.
 - b3_p and b3_n run on Metal4 from the landing under each Cm bottom-plate tab into the channel between the Q3 rows and rise onto the base bar of the centre instance (q3p2, q3n4). They are 6 um wide, which fills the channel on each side of the axis between the vb2 pad and the ground's edge 0.6 um short of the base bars.
@@ -738,10 +741,6 @@ Where a route is not at its table layer or width, the reason is one of these:
      - TopMetal1, 3 and 4 um
      - as above
      - a TopMetal1 link may be no wider than the pad it leaves, or it comes within 1.64 um of the next pad
-   * - lb_p, lb_n
-     - TopMetal2, 6 um
-     - Metal4, 4.4 um
-     - TopMetal2 is taken by the Le lines and the emitter links in the middle gap, vb1 and vb1s cross lb_n on Metal5 and lb_p takes the same metal, and the width keeps the path beside the pads
    * - x1, x3
      - 4 um
      - 1.9 and 2 um
@@ -839,7 +838,7 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
      - TopMetal2, 6 x 17.5 um
    * - lb_p, lb_n
      - TopMetal2, 6 x 30 um
-     - Metal4, 4.4 x 41.4 um
+     - TopMetal2, 6 x 38.5 um
    * - q1bp_1, q1bp_3, q1bn_1, q1bn_3
      - TopMetal1, 3 x 15 um
      - Metal5, 3 x 13.8 um
@@ -854,7 +853,7 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
      - TopMetal1, 2 x 13.8 um
    * - q1cp_1, q1cp_3, q1cn_1, q1cn_3
      - TopMetal1, 3 x 15 um
-     - Metal3, 3 x 13.8 um
+     - TopMetal1, 2.5 x 13.8 um
    * - q1cp_2, q1cn_2
      - TopMetal1, 3 x 10 um
      - Metal3, 3 x 13.8 um
@@ -863,10 +862,10 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
      - Metal4, 1 x 10.5 um
    * - le_p, le_n
      - TopMetal2, 8 x 91 um
-     - TopMetal2, 8 x 84.4 um
+     - TopMetal2, 8 x 83.9 um
    * - x1_p, x1_n
      - TopMetal1, 4 x 15 um
-     - TopMetal1, 2 x 17.4 um
+     - TopMetal1, 2 x 17.9 um
    * - cas1_p, cas1_n
      - Metal5, 2 x 15 um
      - Metal5, 2 x 21 um
@@ -906,7 +905,10 @@ The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from th
    * - q3ep_1, q3ep_2, q3ep_3, q3ep_4, q3en_1, q3en_2, q3en_3, q3en_4
      - TopMetal1, 4 x 14 um
      - TopMetal1, 1.9 x 12 um
-   * - q3cp_1, q3cp_2, q3cp_3, q3cp_4, q3cn_1, q3cn_2, q3cn_3, q3cn_4
+   * - q3cp_1, q3cp_2, q3cp_4, q3cn_1, q3cn_2, q3cn_4
+     - TopMetal1, 3 x 14 um
+     - TopMetal1, 2.1 x 12 um
+   * - q3cp_3, q3cn_3
      - TopMetal1, 3 x 14 um
      - Metal3, 2.6 x 12 um
    * - rb2_p, rb2_n
@@ -1085,9 +1087,12 @@ The interstage feed costs the most. lc1 and the 3 um lc1v add about 7 pH to a ta
      - 61.3 / 58.9 / 63.6
      - 8.07
 
-So the rows cannot be closed on these lines by the matching networks alone. The routes of the interstage and the stage-2 input must come closer to their table first. Until then the rows stay on the estimated lines and the drawn lines stand in signoff/pending as drawn_lines.
+That was the first attempt on the drawn lines, and it fails. The rows cannot be closed on these lines by the coils alone.
 
-The lines that cost the most were then widened: lc1v to 10 um of TopMetal2 on 25 TopVia2, e3 to 10 um of TopMetal1 without the stack at the emitter, b3 to 6 um of Metal4, and the Q1 and Q3 emitter links onto the pads' TopMetal1 (see Routes of the core). The coils are unchanged (96, 14 and 64 pH). sp and noise on the lines read back from that core give:
+Via stacks at the line ends
+   Symptom: the read-back lines lost 3 dB more than the widths and lengths of their routes explained. Cause: the via stack at each end of a line. A route table that carries each end's pin metal (the layer_a and layer_b columns) gives exactly the read-back lines, and the same table without them gives 16.25 dB at typical instead of 13.24 dB. The 3 um lc1v lines land on one TopVia2 each (1.1 ohm in the interstage tank, 1.8 dB), and the e3 lines put about 1 ohm of stack into the stage-2 emitters (0.7 dB). The 4 um TopMetal2 emitter links cost 0.275 ohm at each end. Fix: the lines that carry tank or emitter current are widened until their landings hold enough vias, or moved onto the metal of their pads (second and third attempts below).
+
+In the second attempt the lines that cost the most were widened: lc1v to 10 um of TopMetal2 on 25 TopVia2, e3 to 10 um of TopMetal1 without the stack at the emitter, b3 to 6 um of Metal4, and the Q1 and Q3 emitter links onto the pads' TopMetal1 (see Routes of the core). The coils are unchanged (96, 14 and 64 pH). sp and noise on the lines read back from that core give:
 
 .. list-table:: Widened lines, sp and noise
    :header-rows: 1
@@ -1117,4 +1122,51 @@ The lines that cost the most were then widened: lc1v to 10 um of TopMetal2 on 25
      - -9.99
      - -40.08
 
-NF at slow_hot is 6.59 dB. Against the mirrored core the gain at 60 GHz is 4.9 dB higher at typical and 3.9 dB at slow_hot, and the peak is 4.8 GHz higher. Scd21 rose with the gain, by the same 5.5 dB at fast_cold. Sdd22 is 0.6 dB worse at typical and misses its -10 dB row at all three corners. The interstage line (49.1 um against 40 um) and the b3 lines (39.5 um against 20 um) are still longer than their table, so the rows stay on the estimated lines for now.
+NF at slow_hot is 6.59 dB. Against the mirrored core the gain at 60 GHz is 4.9 dB higher at typical and 3.9 dB at slow_hot, and the peak is 4.8 GHz higher. Scd21 rose with the gain, by the same 5.5 dB at fast_cold. Sdd22 is 0.6 dB worse at typical and misses its -10 dB row at all three corners. The second attempt misses sdd21 and peak_frequency at slow_hot, sdd22 and the noise figure.
+
+The third attempt took the series base feeds lb onto 6 um TopMetal2 (they had been 4.4 um of Metal4 in front of the input pair, 1.5 ohm at 60 GHz) and the collector links clear of the Le and e3 tabs onto the TopMetal1 of their pads (see Routes of the core). The coils were then resized on these lines. A sweep of Lc1 set the slow_hot peak near 58.4 GHz, Lc2 was lowered until Sdd22 held at fast_cold, and Lb was raised until Sdd11 held at fast_cold. With Lb 100 pH, Lc1 12 pH and Lc2 46 pH, sp and noise give:
+
+.. list-table:: Third attempt, sp and noise on the drawn lines
+   :header-rows: 1
+
+   * - corner
+     - Sdd21 at 60 GHz (dB)
+     - peak (GHz)
+     - worst Sdd11 (dB)
+     - worst Sdd22 (dB)
+     - Scd21 at 60 GHz (dB)
+     - NF at 60 GHz (dB)
+   * - typical
+     - 18.44
+     - 60.38
+     - -9.69
+     - -14.42
+     - -44.84
+     - 4.55
+   * - slow_hot
+     - 13.20
+     - 58.30
+     - -9.29
+     - -14.14
+     - -50.42
+     - 6.57
+   * - slow_cold
+     - 15.14
+     - 59.40
+     - -9.17
+     - -14.37
+     - -48.30
+     - 4.98
+   * - fast_cold
+     - 22.00
+     - 62.25
+     - -9.30
+     - -10.48
+     - -40.97
+     - 3.18
+
+Every sp row holds at every corner, the stability factors included (least K 220 differential and 17.7 common mode), and the tone bench gives 18.42 dB and 47.0 mW at typical. The noise figure at slow_hot misses its 6.0 dB row by 0.57 dB. Along the Lc1 sweep the noise figure falls as the slow_hot peak falls (6.39 dB at 57.5 GHz with 13 pH, 6.79 dB at 59.1 GHz with 11 pH), so the peak row and the noise row pull the interstage tank in opposite directions. Lb moves it little (6.53 dB at 80 pH, 6.63 dB at 110 pH), and so does a 20 um lc1v line with a 7 pH coil at the same peak (6.59 dB).
+
+The circuit had little noise margin before it was drawn. On the estimated lines the noise figure at slow_hot is 5.87 dB on the leaves of the run in the README and 5.92 dB on the leaves drawn for the third attempt. What the drawn lines still cost against their table, at slow_hot, is mostly the 6 um by 39.5 um Metal4 b3 lines. The 15 um by 20 um Metal3 of the table would give 0.8 dB more gain and 0.24 dB less noise figure (6.33 dB), but the channel between the Q3 rows holds 6 um a side and the Cm tab stands 35.4 um from the centre base. The 7 um Metal5 lc2v lines and the two Q3 collector links on Metal3 cost 0.3 dB and 0.2 dB of gain and no noise figure. To close the noise figure on the drawn lines, the next step is in the circuit, not in the lines: stage-1 current (+27 % gave 0.14 dB on the extracted leaves, see Noise figure at slow_hot) or a larger Q2.
+
+The coils of spice/seriesmatchlna.sp stay at 96, 14 and 64 pH, because the locked rows are still judged on the estimated lines, where those values meet them. The third attempt's values apply only to the drawn lines. All three attempts ran in a copy of the tree whose build/lna_routes.sp was read back from the drawn lna_core with ``python3 -m lines.routes --gds build/gds/lna_core.gds --cell lna_core --order routes/estimated.csv``, with ``signoff sim signoff/seriesmatchlna.toml BENCH --corner CORNER --samples 0``. No mismatch samples, p1db, dc, loop or startup run was made on the drawn lines.

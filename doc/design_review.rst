@@ -41,7 +41,7 @@ The plan was read against the specification and its locked rows by reviewers who
      - HBT capacitance and transit-time corners, the transit time's temperature law and the MIM spread move the interstage resonance from 58.3 GHz (slow_hot) to 64.1 GHz (fast_cold), so a 61 GHz centre puts fast_cold outside.
      - medium
      - The typical peak is centred between the slow_hot and fast_cold peaks. The tanks carry more fixed line capacitance. The spread must be under 5 GHz.
-     - sp bench, row peak_frequency at every corner and peak_frequency_mismatch over eight samples, in CI. On the extracted leaves with the estimated lines the peaks run from 58.7 to 62.8 GHz. On the lines of the drawn core the spread is not checked yet (drawn_lines in signoff/pending).
+     - sp bench, row peak_frequency at every corner and peak_frequency_mismatch over eight samples, in CI. On the extracted leaves with the estimated lines the peaks run from 58.7 to 62.8 GHz. On the lines of the drawn core, with the coils of the third attempt in the design notes, sp alone gave 58.3 to 62.3 GHz, but no row judges the drawn lines yet (drawn_lines in signoff/pending).
    * - 7
      - p1db levels that stop at -17 dBm lie at or below the expected 1 dB point, so the figure would need extrapolation.
      - medium

@@ -16,44 +16,44 @@ seriesmatchlna is a differential low-noise amplifier for 57 to 64 GHz on IHP SG1
 
 ## Results
 
-The figures below come from a run of `signoff run signoff/seriesmatchlna.toml` on commit bae675a, whose circuits and benches this revision keeps (`make signoff` runs it and leaves its table in build/signoff/seriesmatchlna/spec/table.md). Every figure is extracted: the three leaves (lna_stage1, lna_stage2, lna_bias) are drawn and simulated from their extracted netlists, with the lines of routes/estimated.csv between them. The core top cell lna_core is drawn and passes DRC and both LVS runs, but no row uses the lines of its drawn routes yet, and none comes from the model.
+The figures below come from a run of `signoff run signoff/seriesmatchlna.toml` on commit e494ae5, whose circuits and benches this revision keeps (`make signoff` runs it and leaves its table in build/signoff/seriesmatchlna/spec/table.md). Every figure is extracted: the three leaves (lna_stage1, lna_stage2, lna_bias) are drawn and simulated from their extracted netlists, with the lines of routes/estimated.csv between them. The core top cell lna_core is drawn and passes DRC and both LVS runs, but no row uses the lines of its drawn routes yet, and none comes from the model.
 
 | row | figure | limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| function_typical | tone gain, 8 mismatch samples (dB) | at least 12 | 20.27 to 21.33 | | | |
-| function | tone gain (dB) | at least 12 | 20.97 | 15.70 | 17.77 | 24.19 |
-| sdd21 | Sdd21 at 60 GHz (dB) | at least 12 | 21.00 | 15.73 | 17.81 | 24.19 |
-| peak_frequency | Sdd21 peak (GHz) | 58 to 64 | 60.26 | 58.15 | 59.20 | 62.16 |
-| sdd11 | worst Sdd11, 57 to 64 GHz (dB) | at most -8 | -10.07 | -10.09 | -9.65 | -9.53 |
-| sdd11_stretch | as above, stretch (dB) | at most -12 | *-10.07* | *-10.09* | *-9.65* | *-9.53* |
-| k_differential | least K, differential | above 1 | 145.6 | 182.1 | 152.3 | 130.0 |
+| function_typical | tone gain, 8 mismatch samples (dB) | at least 12 | 20.17 to 21.22 | | | |
+| function | tone gain (dB) | at least 12 | 20.89 | 15.65 | 17.70 | 24.08 |
+| sdd21 | Sdd21 at 60 GHz (dB) | at least 12 | 20.92 | 15.67 | 17.73 | 24.08 |
+| peak_frequency | Sdd21 peak (GHz) | 58 to 64 | 60.31 | 58.20 | 59.25 | 62.21 |
+| sdd11 | worst Sdd11, 57 to 64 GHz (dB) | at most -8 | -9.71 | -9.74 | -9.31 | -9.24 |
+| sdd11_stretch | as above, stretch (dB) | at most -12 | *-9.71* | *-9.74* | *-9.31* | *-9.24* |
+| k_differential | least K, differential | above 1 | 145.3 | 182.0 | 152.2 | 129.5 |
 | delta_differential | largest abs(delta), differential | below 1 | 0.958 | 0.950 | 0.960 | 0.961 |
-| k_common | least K, common mode | above 1 | 13.2 | 13.4 | 15.2 | 12.2 |
+| k_common | least K, common mode | above 1 | 13.3 | 13.4 | 15.2 | 12.2 |
 | delta_common | largest abs(delta), common mode | below 1 | 0.969 | 0.958 | 0.970 | 0.974 |
-| noise_figure | NF at 60 GHz (dB) | at most 6.0 | 4.02 | 5.87 | 4.36 | 2.78 |
-| noise_figure_stretch | as above, stretch (dB) | at most 5.0 | 4.02 | *5.87* | 4.36 | 2.78 |
-| input_p1db | input 1 dB compression, 40 cycles (dBm) | at least -24 | -18.82 | | | |
+| noise_figure | NF at 60 GHz (dB) | at most 6.0 | 4.06 | 5.92 | 4.41 | 2.81 |
+| noise_figure_stretch | as above, stretch (dB) | at most 5.0 | 4.06 | *5.92* | 4.41 | 2.81 |
+| input_p1db | input 1 dB compression, 40 cycles (dBm) | at least -24 | -18.81 | | | |
 | power | supply power (mW) | at most 54 | 47.35 | | | |
 | vce_max | largest HBT Vce at 1.98 V, -20 C / 85 C (V) | at most 1.5 | 1.306 / 1.236 | 1.271 / 1.203 | 1.271 / 1.203 | 1.341 / 1.269 |
 | bias_loop_stability | least phase margin (degrees) | at least 45 | 68.1 | 74.9 | 69.7 | 64.4 |
 | startup | supply current, the lower of the ramp-and-kick and static-supply copies (mA) | at least 8 | 26.26 | 27.19 | 19.25 | 25.05 |
 | model_gain | model gain minus Sdd21 (dB) | -1 to 1 | not built | not built | not built | not built |
 | lv_stress | largest LV MOS voltage at 1.98 V, -20 C / 85 C (V), project | at most 1.32 | 1.191 / 1.303 | 1.188 / 1.298 | 1.188 / 1.298 | 1.193 / 1.305 |
-| vce_peak | largest RF HBT Vce up to the 1 dB point, 1.98 V (V), project | at most 1.5 | 1.166 | | | 1.253 |
-| sdd22 | worst Sdd22, 57 to 64 GHz (dB), project | at most -10 | -13.78 | -11.30 | -11.51 | -10.72 |
-| stage1_current_spread | stage-1 current, sigma over mean of 8 samples, project | at most 0.06 | 0.032 | | | |
+| vce_peak | largest RF HBT Vce up to the 1 dB point, 1.98 V (V), project | at most 1.5 | 1.165 | | | 1.250 |
+| sdd22 | worst Sdd22, 57 to 64 GHz (dB), project | at most -10 | -13.71 | -11.26 | -11.46 | -10.72 |
+| stage1_current_spread | stage-1 current, sigma over mean of 8 samples, project | at most 0.06 | 0.037 | | | |
 | stage2_current_spread | stage-2 current, sigma over mean of 8 samples, project | at most 0.06 | 0.044 | | | |
-| sdd21_mismatch | Sdd21 at 60 GHz, 8 samples (dB), project | at least 12 | 20.29 to 21.37 | | | |
-| peak_frequency_mismatch | Sdd21 peak, 8 samples (GHz), project | 58 to 64 | 59.85 to 60.85 | | | |
-| sdd11_mismatch | worst Sdd11, 8 samples (dB), project | at most -8 | -10.15 to -9.95 | | | |
+| sdd21_mismatch | Sdd21 at 60 GHz, 8 samples (dB), project | at least 12 | 20.19 to 21.25 | | | |
+| peak_frequency_mismatch | Sdd21 peak, 8 samples (GHz), project | 58 to 64 | 60.09 to 60.83 | | | |
+| sdd11_mismatch | worst Sdd11, 8 samples (dB), project | at most -8 | -9.75 to -9.61 | | | |
 
-Every binding row holds, except model_gain, which stands in signoff/pending. Italic figures miss a stretch row, which gates nothing. An empty cell is a corner that the row does not judge. The slow_hot and slow_cold cells of the 1.98 V rows are the same circuit, because the row sets both supply and temperature. Each drawn leaf also passes DRC, LVS and its own block row in its own configuration (signoff/lna_stage1.toml, signoff/lna_stage2.toml, signoff/lna_bias.toml). lna_core passes DRC, LVS with its routes as wires and its core_current row (signoff/lna_core.toml), and the same core without its route paths passes DRC, LVS with each route's end nets apart and its edge_isolation and core_area rows (signoff/lna_core_open.toml). The planted faults tests/faults/startup_dead.patch, tests/faults/stage1_pin_swap.patch and tests/faults/le_stack_on_ground.patch are each caught. The settled compression run (`make p1db-settled`, 400 cycles) gave -19.41 dBm against -19.04 dBm at 40 cycles on the leaves of commit 149b9df (see the design notes).
+Every binding row holds, except model_gain, which stands in signoff/pending. Italic figures miss a stretch row, which gates nothing. An empty cell is a corner that the row does not judge. The slow_hot and slow_cold cells of the 1.98 V rows are the same circuit, because the row sets both supply and temperature. Each drawn leaf also passes DRC, LVS and its own block row in its own configuration (signoff/lna_stage1.toml, signoff/lna_stage2.toml, signoff/lna_bias.toml). lna_core passes DRC, LVS with its routes as wires and its core_current row (signoff/lna_core.toml), and the same core without its route paths passes DRC, LVS with each route's end nets apart and its edge_isolation and core_area rows (signoff/lna_core_open.toml). The planted faults tests/faults/startup_dead.patch, tests/faults/stage1_pin_swap.patch and tests/faults/le_stack_on_ground.patch are each caught. The settled compression run (`make p1db-settled`, 400 cycles) gave -19.27 dBm against -18.82 dBm at 40 cycles on the leaves of commit d550091; it has not been run on the leaves of this revision (see the design notes).
 
 ![Sdd21 and Sdd11 at the four corners](doc/plots/sparams_corners.png)
 
 ![The drawn lna_core: stage 1 and stage 2 on the axis at the top, lna_bias below](doc/plots/lna_core.png)
 
-What was not run: no row uses the lines of the drawn lna_core. On those lines Sdd21 at 60 GHz is 18.1 dB at typical and 12.5 dB at slow_hot with the peak at 58.0 GHz, and Sdd22 misses its row, so the resizing on drawn lines, the last step of the technique, has not happened (drawn_lines in signoff/pending; figures in the design notes). The real-number model, its bench and the datasheet do not exist yet, and no planted fault moves a figure of the model. The dc and startup benches are checked by reading their logs, not by unit tests on circuits with known answers.
+What was not run: no row uses the lines of the drawn lna_core. Three attempts to close the rows on those lines are recorded in the design notes. In the best, with the coils resized to 100, 12 and 46 pH, every sp row holds at every corner, but the noise figure at slow_hot is 6.57 dB against 6.0 dB, so the rows stay on the estimated lines and drawn_lines stands in signoff/pending. The real-number model, its bench and the datasheet do not exist yet, and no planted fault moves a figure of the model. The dc and startup benches are checked by reading their logs, not by unit tests on circuits with known answers.
 
 ## Getting started
 
