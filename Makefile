@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # one BLAS thread, so tests share the cores with the simulator
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all lines layout core test signoff plots crossings p1db-settled clean
+.PHONY: all lines layout core test signoff plots crossings p1db-settled technique clean
 
 all: lines layout core
 
@@ -80,6 +80,14 @@ p1db-settled: lines build/gds/lna_stage1.gds build/gds/lna_stage2.gds build/gds/
 	sed 's/^.param cycles=40$$/.param cycles=400/' benches/p1db.sp > build/p1db-settled/p1db.sp
 	grep -q '^.param cycles=400$$' build/p1db-settled/p1db.sp
 	signoff sim records/p1db_settled.toml p1db --corner typical | tee build/p1db-settled/p1db.log
+
+# technique plot: routes as wires, drawn lines, and drawn lines with resized coils, outside CI
+technique: $(VENV)/ready build/gds/lna_core.gds $(LAYOUTS)
+	$(PYTHON) records/technique.py --out build/technique
+	@for variant in wires drawn resized; do \
+	    signoff sim records/technique.toml sp_$$variant --corner typical --samples 0 || exit 1; \
+	done
+	$(PYTHON) doc/plots/plot_technique.py --label "$(RUN_LABEL)"
 
 # plots of the last sign-off run, for the README
 plots: $(VENV)/ready build/gds/lna_core.gds

@@ -20,15 +20,25 @@ rln outn 0 50 noisy=0
 
 .control
 set num_threads=1
-noise v(outp,outn) vin lin 3 59e9 61e9
+* sweep 40 to 80 GHz in 1 GHz steps, so point 20 is 60 GHz
+noise v(outp,outn) vin lin 41 40e9 80e9
 setplot noise1
-let sin2 = inoise_spectrum[1]^2
+let sin2 = inoise_spectrum^2
 let f = 1 + sin2/(4*1.380649e-23*290*100)
-let nf = 10*log10(f)
+let nf_curve = 10*log10(f)
+let nf = nf_curve[20]
+let f60 = frequency[20]
+echo "noise figure taken at $&f60 Hz"
 if nf > 0
   echo "nf_60g_db = $&nf"
 end
-let sout = onoise_spectrum[1]
+let sout = onoise_spectrum[20]
 echo "output noise density in V/rtHz: $&sout"
+
+* keep the curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata nf.txt nf_curve
+echo "noise curve written to nf.txt"
 .endc
 .end

@@ -247,3 +247,21 @@ def test_via_stacks_add_their_resistance_at_dc(tmp_path, report):
            f"strip and via stacks summed {expected:.5f} ohm")
     assert value == pytest.approx(expected, rel=1e-3)
 
+
+
+def test_wires_keep_the_ports_and_short_each_route(tmp_path, report):
+    report("ideal wires: the same ports as the lines, one 1 mohm resistor a route")
+    rows = ["w1,1,a1,b1,TopMetal2,10,100", "w2,1,b1,c1,Metal3,2,40"]
+    lines = generate(tmp_path, rows)
+    table = tmp_path / "routes.csv"
+    wires = tmp_path / "wires.sp"
+    result = subprocess.run([sys.executable, str(GENERATOR), "--itf", str(itf_path()), "--wires", "--out", str(wires),
+                             str(table)], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert ports(wires, 1) == ports(lines, 1)
+    resistors = re.findall(r"^Rwire_(\S+) (\S+) (\S+) 1m$", wires.read_text(), re.M)
+    assert resistors == [("w1", "a1", "b1"), ("w2", "b1", "c1")]
+
+    # check the loss of a wire against that of its line
+    assert insertion_loss(tmp_path, wires, "w1", "a1", "b1", 50.0) == pytest.approx(0.0, abs=1e-3)
+    assert insertion_loss(tmp_path, lines, "w1", "a1", "b1", 50.0) > 0.05
