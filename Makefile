@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # one BLAS thread, so tests share the cores with the simulator
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all lines layout core test signoff plots crossings p1db-settled clean
+.PHONY: all lines layout core test model-test signoff plots crossings p1db-settled clean
 
 all: lines layout core
 
@@ -51,6 +51,13 @@ build/gds/lna_core_open.gds: layout/lna_core.py $(LAYOUTS) spice/seriesmatchlna.
 # unit tests of the generator and the measurement scripts
 test: all
 	$(PYTHON) -m pytest -v tests
+
+# self-checking bench of the real-number model on its known numbers
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 '-DSERIESMATCHLNA_PARAMS="tests/cases/model_known_params.svh"' \
+	    -o build/model/tb_seriesmatchlna.vvp model/tb_seriesmatchlna.sv model/seriesmatchlna.sv
+	vvp -n build/model/tb_seriesmatchlna.vvp
 
 # sign-off of every configuration
 signoff: all
