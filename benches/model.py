@@ -354,7 +354,6 @@ def simulate(folder, name, deck, outputs):
     if not ngspice:
         raise BenchError("ngspice is not on the path")
     print(f"running {name}.sp")
-    sys.stdout.flush()
     try:
         with open(log, "w") as handle:
             done = subprocess.run([ngspice, "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
@@ -726,6 +725,7 @@ def run_bench(figures):
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     figures = {}
     try:
         run_bench(figures)
