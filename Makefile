@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # one BLAS thread, so tests share the cores with the simulator
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all lines layout core test model-test signoff plots crossings p1db-settled technique clean
+.PHONY: all lines layout core test model-test model-records signoff plots crossings p1db-settled technique clean
 
 all: lines layout core
 
@@ -58,6 +58,13 @@ model-test:
 	iverilog -g2012 '-DSERIESMATCHLNA_PARAMS="tests/cases/model_known_params.svh"' \
 	    -o build/model/tb_seriesmatchlna.vvp model/tb_seriesmatchlna.sv model/seriesmatchlna.sv
 	vvp -n build/model/tb_seriesmatchlna.vvp
+
+# model records too long for CI, on the committed typical parameters
+model-records:
+	mkdir -p build/model
+	iverilog -g2012 '-DSERIESMATCHLNA_PARAMS="model/seriesmatchlna_typical.svh"' \
+	    -o build/model/records_seriesmatchlna.vvp model/records_seriesmatchlna.sv model/seriesmatchlna.sv
+	vvp -n build/model/records_seriesmatchlna.vvp | tee build/model/records.txt
 
 # sign-off of every configuration
 signoff: all

@@ -345,3 +345,28 @@ def test_bad_input_fails(tmp_path, case):
     assert len(error.strip().splitlines()) == 1 and error.startswith("fit: ")
     assert expected in error
     assert not (tmp_path / "params.svh").exists()
+
+
+def test_weak_stage_takes_the_other_smoothness(tmp_path):
+    print("a stage that compresses under 0.3 dB gets the other stage's P and its own A_SAT back")
+    weak, strong = (0.06, 2.5), (0.08, 2.5)
+    levels = np.arange(-40.0, -9.0, 1.0)
+    for order, (rapp1, rapp2) in (("stage 1 weak", (weak, strong)), ("stage 2 weak", ((0.03, 2.5), (0.1, 2.5)))):
+        path = compression_table(tmp_path / "compression.csv", levels, 3.2, 1.9, rapp1, rapp2)
+        table = fit.read_csv(path, fit.COMPRESSION_HEADER, fit.MIN_COMPRESSION_ROWS)
+        first, second = fit.fit_compression(table["pin_dbm"], table["stage1_drop_db"],
+                                             table["stage2_drop_db"], 3.2, 1.9)
+        print(f"  {order}: stage 1 {first[0]:.5f} sqrt(W), P {first[1]:.3f}; "
+              f"stage 2 {second[0]:.5f} sqrt(W), P {second[1]:.3f}")
+        assert first[0] == pytest.approx(rapp1[0], rel=1e-3)
+        assert second[0] == pytest.approx(rapp2[0], rel=1e-3)
+        assert first[1] == pytest.approx(2.5, rel=1e-3) and second[1] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_no_stage_compressing_fails(tmp_path):
+    print("a sweep in which neither stage compresses by 0.3 dB must fail")
+    path = compression_table(tmp_path / "compression.csv", np.arange(-40.0, -20.0, 1.0), 3.2, 1.9,
+                             (0.5, 2.0), (0.8, 2.0))
+    table = fit.read_csv(path, fit.COMPRESSION_HEADER, fit.MIN_COMPRESSION_ROWS)
+    with pytest.raises(fit.FitError, match="neither stage compresses"):
+        fit.fit_compression(table["pin_dbm"], table["stage1_drop_db"], table["stage2_drop_db"], 3.2, 1.9)
