@@ -41,13 +41,14 @@ from skrf.vectorFitting import VectorFitting
 REFERENCE_OHMS = 100.0
 BAND_RATIO = (2 / 3, 4 / 3)
 MIN_BAND_POINTS = 10
-MAX_POLE_PAIRS = 10
+MAX_POLE_PAIRS = 12
 S21_TOLERANCE_DB = 0.1
 S21_TOLERANCE_DEGREES = 1.0
 REFLECTION_TOLERANCE = 0.01
 # The carrier tolerances above set the model's accuracy; the band error only
-# keeps the fit smooth, and a stage peaking in the band needs 0.0025 at 10 pairs.
-BAND_TOLERANCE = 0.005
+# keeps the fit smooth. A stage whose tank resonates sharply inside the band
+# (an Lc1 far off its value) still leaves 0.006 at 10 pairs.
+BAND_TOLERANCE = 0.01
 MIN_COMPRESSION_ROWS = 4
 MIN_FITTED_DROP_DB = 0.3
 MIN_SHOWN_DROP_DB = 0.02

@@ -306,7 +306,7 @@ def test_bad_input_fails(tmp_path, case):
         "noise off the carrier": "do not cover the carrier",
         "Touchstone off the carrier": "do not cover the carrier",
         "Touchstone at 50 ohms": "reference is 50 ohms",
-        "fit out of tolerance": "no fit up to 10 pole pairs meets the tolerances",
+        "fit out of tolerance": "no fit up to 12 pole pairs meets the tolerances",
     }[case]
     if case == "missing stage file":
         stage1 = str(tmp_path / "absent.s2p")
