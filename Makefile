@@ -4,6 +4,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 ITF ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf
 RUN_LABEL ?= make signoff
+SETTLED_LOG ?= build/signoff/seriesmatchlna-p1db-settled.sim.p1db/spec/p1db/typical/post.log
+SETTLED_LABEL ?= make p1db-settled
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # post scripts run as python3, so the environment comes first on the path
@@ -107,6 +109,8 @@ technique: $(VENV)/ready build/gds/lna_core.gds $(LAYOUTS)
 plots: $(VENV)/ready build/gds/lna_core.gds
 	$(PYTHON) doc/plots/plot_sparams.py --label "$(RUN_LABEL)"
 	$(PYTHON) doc/plots/plot_core.py --gds build/gds/lna_core.gds --out doc/plots/lna_core.png
+	$(PYTHON) doc/plots/plot_datasheet.py --label "$(RUN_LABEL)" --settled $(SETTLED_LOG) --settled-label "$(SETTLED_LABEL)"
+	$(PYTHON) doc/datasheet_rows.py --label "$(RUN_LABEL)"
 
 clean:
 	rm -rf build

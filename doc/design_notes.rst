@@ -172,8 +172,11 @@ Compression
       * - leaves of commit d550091 (arrays in chain order)
         - -18.82
         - -19.27
+      * - leaves of commit e494ae5 (lb landings, wider lines)
+        - -18.81
+        - -19.24
 
-   On that circuit the first two runs of `make p1db-settled` did not finish, one at its 60-minute limit and one still running after 180 minutes, both on Sparse 1.3. With KLU (see the next note) the 400-cycle run took about 65 minutes and gave -19.41 dBm against -19.04 dBm at 40 cycles, a gap of 0.37 dB, inside the 0.5 dB asked for. A single copy at -19 dBm run for 250 cycles shows why the gap closed: the stage-1 base and vb1 stay within 0.4 mV of their operating point, the stage-2 base moves by about 3 mV within 20 cycles and then holds, and the compression at -19 dBm reads 1.04 dB after 40 cycles and 1.10 to 1.15 dB from 80 cycles on. Between the second and the third row the stage-1 current, the references and the matching networks all changed, so no single change is named as the cause. On the leaves of commit d550091 the 400-cycle run (``make p1db-settled``, 59 minutes) gave -19.27 dBm against -18.82 dBm at 40 cycles in the sign-off run of the same leaves, a gap of 0.45 dB.
+   On that circuit the first two runs of `make p1db-settled` did not finish, one at its 60-minute limit and one still running after 180 minutes, both on Sparse 1.3. With KLU (see the next note) the 400-cycle run took about 65 minutes and gave -19.41 dBm against -19.04 dBm at 40 cycles, a gap of 0.37 dB, inside the 0.5 dB asked for. A single copy at -19 dBm run for 250 cycles shows why the gap closed: the stage-1 base and vb1 stay within 0.4 mV of their operating point, the stage-2 base moves by about 3 mV within 20 cycles and then holds, and the compression at -19 dBm reads 1.04 dB after 40 cycles and 1.10 to 1.15 dB from 80 cycles on. Between the second and the third row the stage-1 current, the references and the matching networks all changed, so no single change is named as the cause. On the leaves of commit d550091 the 400-cycle run (``make p1db-settled``, 59 minutes) gave -19.27 dBm against -18.82 dBm at 40 cycles in the sign-off run of the same leaves, a gap of 0.45 dB. On the leaves of commit e494ae5 it gave -19.24 dBm against -18.81 dBm (57 minutes), a gap of 0.43 dB.
 
 Compression bench at fast_cold and 1.98 V
    Symptom: on the extracted leaves the p1db bench finishes in about 7 minutes at typical (1.8 V and 1.98 V) but not at fast_cold and 1.98 V, the only other place where it runs (for the project row vce_peak). It had not finished after 10 or 30 minutes in CI, nor after 45 minutes in a trial of its own. Trials with the levels moved to -40, -23, -21, -19, -17 and -14 dBm, with half the points a cycle, with reltol=1e-3 and with trapezoidal integration had not finished after 8 to 16 minutes either.
@@ -1170,3 +1173,20 @@ Every sp row holds at every corner, the stability factors included (least K 220 
 The circuit had little noise margin before it was drawn. On the estimated lines the noise figure at slow_hot is 5.87 dB on the leaves of the run in the README and 5.92 dB on the leaves drawn for the third attempt. What the drawn lines still cost against their table, at slow_hot, is mostly the 6 um by 39.5 um Metal4 b3 lines. The 15 um by 20 um Metal3 of the table would give 0.8 dB more gain and 0.24 dB less noise figure (6.33 dB), but the channel between the Q3 rows holds 6 um a side and the Cm tab stands 35.4 um from the centre base. The 7 um Metal5 lc2v lines and the two Q3 collector links on Metal3 cost 0.3 dB and 0.2 dB of gain and no noise figure. To close the noise figure on the drawn lines, the next step is in the circuit, not in the lines: stage-1 current (+27 % gave 0.14 dB on the extracted leaves, see Noise figure at slow_hot) or a larger Q2.
 
 The coils of spice/seriesmatchlna.sp stay at 96, 14 and 64 pH, because the locked rows are still judged on the estimated lines, where those values meet them. The third attempt's values apply only to the drawn lines. All three attempts ran in a copy of the tree whose build/lna_routes.sp was read back from the drawn lna_core with ``python3 -m lines.routes --gds build/gds/lna_core.gds --cell lna_core --order routes/estimated.csv``, with ``signoff sim signoff/seriesmatchlna.toml BENCH --corner CORNER --samples 0``. No mismatch samples, p1db, dc, loop or startup run was made on the drawn lines.
+
+Real-number model
+-----------------
+
+The model (model/seriesmatchlna.sv) takes each stage as a full two-port at 100 ohms and cascades the two at the carrier, so the interstage mismatch term 1/(1 - S22a S11b) is kept. That term matters here. Each stage alone has little gain at 100 ohms (at typical, 0.95 dB for stage 1 and 6.29 dB for stage 2), and their reflections at the cut are large (|S22| of stage 1 is 0.917 and |S11| of stage 2 is 0.865), so the term adds 13.7 dB. Multiplying the two stage gains would leave the model about 13.7 dB low.
+
+The model bench (benches/model.py) splits the nets s2_inp and s2_inn into a stage-1 side and a stage-2 side. The stage-1 side is DC-connected to the Q2 collectors through the ist lines, so the bench couples its eight 50-ohm ports through 1 F capacitors and carries the DC across the cut through 1 H, which keeps both stages at the bias of the joined amplifier. At typical the cascade of the two measured two-ports gives 20.915 dB against 20.917 dB for the whole amplifier, and the bench stops if the two differ by more than 0.1 dB. The compression run drives four copies (-40, -22, -18 and -14 dBm) for 30 cycles. Fewer cycles leave the compressed copies unsettled (20 cycles read the stage-2 drop at -22 dBm 0.3 dB high). The whole bench takes about 2.5 minutes a corner.
+
+model/fit.py takes F1 from a .noise run at the cut with stage 2 attached, and F2 by Friis with G1 = |S21a / (1 - S22a S11b)|^2, the gain from the wave at the input to the wave arriving at stage 2. That is where the model adds stage 2's noise, so the model's noise figure at the carrier reproduces the whole amplifier's.
+
+Stage 1 compresses too little to fit
+   Symptom: the fit stopped at slow_hot and slow_cold with "stage 1 compresses by at most 0.198 dB" (0.122 dB at slow_cold). Cause: stage 2 sets the compression of the amplifier, and over the bench's levels stage 1 drops by only 0.1 to 0.2 dB at the slow corners, which leaves its Rapp smoothness undetermined. Fix: a stage that compresses by less than 0.3 dB takes the other stage's smoothness, and only its saturation is fitted from the drops above 0.02 dB. tests/test_fit.py checks it with known curves, either stage weak, and fails when neither stage compresses.
+
+The fit under the Lc1 slip
+   Symptom: under the planted fault tests/faults/lc1_value_slip.patch (Lc1 at 41 pH), the fit refused stage 1 at fast_cold with 0.0057 of band error at 10 pole pairs, while its carrier error was 0.004 dB. signoff then counted the row as not measured at that corner, not as failed, and the fault was not caught. Cause: the stage-1 tank resonates sharply inside the 40 to 80 GHz band, and the band tolerance (0.002, then 0.005) was tighter than the model needs, since the carrier tolerances (0.1 dB and 1 degree on S21, 0.01 on the reflections) set its accuracy. Fix: up to 12 pole pairs and a band tolerance of 0.01.
+
+model_gain holds at every corner with a gain error of a few hundredths of a dB (datasheet, Model), so no attempt was needed. ``make model-records`` runs the records too long for CI on the typical parameters: the compression curve from -40 to 0 dBm in 1 dB steps, and an output noise spectrum from 131072 samples averaged in 4096 blocks of 32 bins. On the parameters fitted at typical in the sign-off run on commit 813afe3 (model/seriesmatchlna_typical.svh), the model's gain falls from 20.87 dB at -40 dBm to 19.93 dB at -19 dBm, 18.35 dB at -12 dBm and 11.43 dB at 0 dBm, with no phase change, because the Rapp curves change amplitude only. The noise bins read 3.98 to 4.23 dB of noise figure, 4.11 dB on average, against 4.06 dB from the measuring bench. Each bin averages 4096 blocks, so its own spread is about 0.07 dB, and the spectrum is flat within that, as a white model must be.

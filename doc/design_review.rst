@@ -16,7 +16,7 @@ The plan was read against the specification and its locked rows by reviewers who
      - The model's gain at every corner. Stage gains fitted into 50 ohms and then multiplied leave out the interstage mismatch term 1/(1 - S22 S11), which is 6 to 9 dB here against a 1 dB row.
      - high
      - Each stage is modelled as a full two-port and the two are cascaded as matrices. Compression and noise runs see the real neighbour. The route lines are written as one subcircuit for each side of the stage cut (lna_routes_s1, lna_routes_s2).
-     - model bench and row model_gain, and a unit test that cascades two mismatched two-ports with a known answer. Neither exists yet; both are listed in signoff/pending. The split route subcircuits exist and are checked by tests/test_top.py.
+     - model bench (benches/model.py) and row model_gain at every corner, in CI. The bench cuts the amplifier at the stage cut, fits each stage's two-port and checks that their cascade gives the whole amplifier's Sdd21 within 0.1 dB before it fits and runs the model. tests/test_fit.py and tests/test_model_bench.py cascade two mismatched two-ports with known answers, and the self-checking bench model/tb_seriesmatchlna.sv runs in Icarus in CI (tests/test_model_sv.py). The split route subcircuits are checked by tests/test_top.py.
    * - 2
      - The bias reference, its LV follower and the base resistor times the mirror ratio form a two-pole loop that crosses near 30 GHz with poles near 2 GHz. It can oscillate while no RF bench sees it.
      - high
@@ -82,7 +82,7 @@ The plan was read against the specification and its locked rows by reviewers who
      - The 40-cycle compression figure was about 2 dB optimistic, because the base DC moves under drive with a time constant of about 80 cycles.
      - high
      - The p1db levels sit closer together near the 1 dB point, and the base feeds are made stiffer so that the base DC holds under drive. The locked row keeps the specification's 40 cycles.
-     - p1db row input_p1db in CI, and `make p1db-settled` (400 cycles, outside CI), whose result is in the design notes.
+     - p1db row input_p1db in CI, and `make p1db-settled` (400 cycles, outside CI): on the leaves of commit e494ae5 it gave -19.24 dBm against -18.81 dBm at 40 cycles, 0.43 dB apart (design notes).
    * - 15
      - The gain peak spread was set by the HBT corner, because the tanks were mostly transistor capacitance, and MIM moves by 10 % at its corners as well.
      - high

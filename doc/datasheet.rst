@@ -1,0 +1,125 @@
+seriesmatchlna datasheet
+========================
+
+seriesmatchlna is a differential low-noise amplifier for 57 to 64 GHz on IHP SG13G2, built from npn13G2 HBTs, for the receive path of a wireless-link chip in a network switch. Two cascode stages give at least 12 dB of gain at 60 GHz into 100 ohms differential, with the gain peak between 58 and 64 GHz at every corner. The matching networks are sized on a netlist in which every interconnect of the core is a lossy RLGC line of its own metal, width and length. You can drop the real-number model (model/seriesmatchlna.sv) into a system simulation of the receive chain; it is fitted at each corner from the extracted transistors in the same sign-off run that checks it.
+
+Every figure below names its source. *Extracted* figures come from the three drawn leaves (lna_stage1, lna_stage2, lna_bias) simulated from their extracted netlists, joined by the lines of routes/estimated.csv. *Model* figures come from the real-number model. No figure here comes from the schematic leaves. Unless a table says otherwise, the figures come from ``signoff run signoff/seriesmatchlna.toml`` on commit 813afe3, whose circuits and benches this revision keeps.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - inp, inn
+     - input
+     - RF input, 100 ohms differential, DC-blocked inside
+   * - outp, outn
+     - output
+     - RF output, 100 ohms differential, DC-blocked inside
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     - substrate and RF ground
+   * - trim0, trim1
+     - input
+     - static CMOS bias trim, tied to vss or vdd, code (trim1 trim0) 00 is nominal
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply (V)
+     - temperature (C)
+     - resistors, MIM, HBT
+   * - typical
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - slow_hot
+     - ss
+     - 1.62
+     - 85
+     - worst case
+   * - slow_cold
+     - ss
+     - 1.62
+     - -20
+     - worst case
+   * - fast_cold
+     - ff
+     - 1.98
+     - -20
+     - best case
+
+The supply reaches vdd through 0.5 nH and 0.5 ohm in every bench. The rows that ask for 1.98 V run at that supply at both temperature ends. The crossings of these ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and transistors against passives) are in doc/crossings.rst, where only stretch rows are missed.
+
+Performance
+-----------
+
+.. include:: datasheet_rows.rst
+
+A stretch row gates nothing. The amplifier's rows are judged with the estimated lines, not with the lines read back from the drawn core. On those drawn lines, with the coils resized, every sp row holds at every corner but the noise figure at slow_hot is 6.57 dB (design notes, Amplifier on the drawn lines).
+
+.. image:: plots/datasheet_small_signal.png
+
+.. image:: plots/datasheet_stability.png
+
+Compression
+-----------
+
+The locked row takes the 1 dB point from six copies driven for 40 cycles from the operating point. The settled curve runs the same copies for 400 cycles (``make p1db-settled``). Both are extracted, at typical.
+
+.. image:: plots/datasheet_compression.png
+
+The largest safe input is set by the collector-emitter voltage of the output cascodes under drive. At fast_cold and 1.98 V the p1db bench reads a peak Vce of 1.25 V at the 1 dB point (row vce_peak) and 1.39 V at -12 dBm, its largest level, against the 1.5 V limit. You can therefore drive the input with up to -12 dBm available power. Larger levels were not run.
+
+Common mode and mismatch
+------------------------
+
+The sp bench converts the four single-ended ports to mixed mode. The common-mode gain Scc21 at 60 GHz runs from -2.6 dB (slow_hot) to 5.4 dB (fast_cold), and the common mode stays stable with a least Rollett K of 12.2. Conversion from common to differential mode (Scd21 at 60 GHz) stays below -38 dB at every corner. Over eight fixed-seed mismatch samples at typical, the stage currents spread by 3.7 % (stage 1) and 4.4 % (stage 2) sigma over mean, Sdd21 at 60 GHz runs from 20.19 to 21.25 dB and the peak from 60.09 to 60.83 GHz (extracted, from the sign-off run on commit e494ae5, whose circuits this revision keeps).
+
+Trim codes
+----------
+
+The trim pins switch the bias current of both stages. Code 01 raises it by about 8 %, 10 lowers it by about 16 % and 11 by about 9 %. Each code is measured at every corner by the trim bench (supply current, Sdd21 at 60 GHz, peak and noise figure), in stretch rows that print against the limits of code 00.
+
+.. include:: datasheet_trim.rst
+
+Code 00 is the one the locked rows judge. Code 01 is for a slow and hot part: at slow_hot it gains 0.4 dB of Sdd21 and 0.05 dB of noise figure for 1.8 mA more supply current, and it keeps every row shown here at every corner (at slow_hot its peak is 58.05 GHz, close to the 58 GHz limit). Code 10 saves about 16 % of the current for a part that has gain to spare, fast and cold for example, but at slow_hot its noise figure is 6.11 dB, over the 6.0 dB limit. Code 11 saves about 9 % and reaches 6.01 dB at slow_hot, just over the limit. So use codes 10 and 11 only where the part is known not to be slow and hot. Only these four figures were measured at codes other than 00; the match, stability, compression and start-up rows were not run at them.
+
+Model
+-----
+
+model/seriesmatchlna.sv models the complex envelope at a carrier, one sample a clock edge, with waves in sqrt(W). Each stage is a full two-port at 100 ohms, a rational function over frequency fitted from 40 to 80 GHz, and the model cascades the two as matrices, so the loading at the interstage is kept. Compression is a Rapp curve on each stage's output wave, and each stage adds seeded white noise of k T0 (F - 1) per hertz at its input. The model bench (benches/model.py) cuts the amplifier at the interstage with each side keeping its bias, measures both stages with their real neighbour, fits them with model/fit.py and measures the model in Icarus, at each corner. model/seriesmatchlna_typical.svh holds the parameters fitted at typical in that run.
+
+.. include:: datasheet_model.rst
+
+The model's gain at 60 GHz stays within 0.01 dB of the extracted Sdd21 at every corner, against the 1 dB of the locked row model_gain. Its noise figure reproduces the extracted one by construction of the fit, and its 1 dB point lies within 0.1 dB of the extracted p1db figures at typical (-18.90 dBm against -18.81 dBm). The planted fault tests/faults/lc1_value_slip.patch (Lc1 at 41 pH in place of 14 pH) pulls the model's own gain below 12 dB (row model_gain_floor) at slow_hot and slow_cold, and signoff catches it. The self-checking bench model/tb_seriesmatchlna.sv runs in Icarus in CI on known numbers: a tone, the 1 dB point of a level sweep and the seeded noise density, and it fails on any unknown output.
+
+Drawn core and technique
+------------------------
+
+.. image:: plots/lna_core.png
+
+The plot below shows why the lines matter. With its routes as ideal wires and the coils sized for the lines, the amplifier peaks far above the band. With the drawn lines the peak falls into the band, and with the coils resized on those lines it is centred.
+
+.. image:: plots/technique.png
+
+What was not run
+----------------
+
+- No row uses the lines read back from the drawn lna_core. Three attempts to close the rows on them are recorded in the design notes, and drawn_lines stands in signoff/pending.
+- The vtank strap inside lna_stage2 (35.7 um) is over the 5 um rule for RF wiring inside a leaf (leaf_rf_wire in signoff/pending).
+- Inputs above -12 dBm, and the model's phase change under drive (its Rapp curves change amplitude only), were not run.
+- The model covers one carrier at a time and no memory within the envelope. The model records of ``make model-records`` (the compression curve and a long noise spectrum) ran on the typical parameters only.
