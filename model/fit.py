@@ -510,7 +510,8 @@ def run(options, command):
 
 def main(arguments):
     options = parse_arguments(arguments[1:])
-    command = " ".join(shlex.quote(word) for word in ["python3"] + arguments)
+    # name the fitter by its place in the project, not by the machine's path
+    command = " ".join(shlex.quote(word) for word in ["python3", "model/fit.py"] + arguments[1:])
     try:
         run(options, command)
     except FitError as error:
