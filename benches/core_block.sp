@@ -9,12 +9,12 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 xcore inp inn outp outn vdd 0 0 0 lbp_a lbp_b lbn_a lbn_b lc1p_a lc1p_b lc1n_a lc2p_a lc2p_b lc2n_a lna_core
 
 * coils at the core edge, values as in the top netlist
-xlbp lbp_a lbp_b 0 coil l=100p
-xlbn lbn_a lbn_b 0 coil l=100p
-xlc1p lc1p_a lc1p_b 0 coil l=10.5p
-xlc1n lc1n_a lc1p_b 0 coil l=10.5p
-xlc2p lc2p_a lc2p_b 0 coil l=48p
-xlc2n lc2n_a lc2p_b 0 coil l=48p
+xlbp lbp_a lbp_b 0 coil l=140p
+xlbn lbn_a lbn_b 0 coil l=140p
+xlc1p lc1p_a lc1p_b 0 coil l=16p
+xlc1n lc1n_a lc1p_b 0 coil l=16p
+xlc2p lc2p_a lc2p_b 0 coil l=50p
+xlc2n lc2n_a lc2p_b 0 coil l=50p
 
 * 50-ohm ports
 rinp inp 0 50

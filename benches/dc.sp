@@ -18,6 +18,7 @@ routn outn 0 50
 * Take the operating point from a transient, because a failed .op would
 * silently fall back to a transient one and could leave the core off.
 save i(vsup) l.xdut.xcore.xr1.lser_vdd1_1#branch l.xdut.xcore.xr2.lser_vdd2_1#branch
+save l.xdut.xcore.xlc1p.lser#branch l.xdut.xcore.xlc1n.lser#branch l.xdut.xcore.xlc2p.lser#branch l.xdut.xcore.xlc2n.lser#branch
 save v(xdut.xcore.s1_q1p1_c) v(xdut.xcore.s1_q1p1_b) v(xdut.xcore.s1_q1p1_e) v(xdut.xcore.s1_q1p2_c) v(xdut.xcore.s1_q1p2_b) v(xdut.xcore.s1_q1p2_e)
 save v(xdut.xcore.s1_q1p3_c) v(xdut.xcore.s1_q1p3_b) v(xdut.xcore.s1_q1p3_e) v(xdut.xcore.s1_q1p4_c) v(xdut.xcore.s1_q1p4_b) v(xdut.xcore.s1_q1p4_e)
 save v(xdut.xcore.s1_q1n1_c) v(xdut.xcore.s1_q1n1_b) v(xdut.xcore.s1_q1n1_e) v(xdut.xcore.s1_q1n2_c) v(xdut.xcore.s1_q1n2_b) v(xdut.xcore.s1_q1n2_e)
@@ -174,6 +175,19 @@ let vcas_v = v({$core}.b_vcas)[last]
 let vce_max_v = vecmax(vce)
 let lv_stress_max_v = vecmax(stress)
 
+* side currents from the collector coils, which carry the cascode currents to vdd
+let stage1_p_ma = -l.xdut.xcore.xlc1p.lser#branch[last]*1e3
+let stage1_n_ma = -l.xdut.xcore.xlc1n.lser#branch[last]*1e3
+let stage2_p_ma = -l.xdut.xcore.xlc2p.lser#branch[last]*1e3
+let stage2_n_ma = -l.xdut.xcore.xlc2n.lser#branch[last]*1e3
+echo "dc: collector coils, stage 1 $&stage1_p_ma and $&stage1_n_ma mA, stage 2 $&stage2_p_ma and $&stage2_n_ma mA"
+
+* current an emitter, stage 2 over stage 1
+* Emitters a side, as in spice/lna_stage1.sp (Q1) and spice/lna_stage2.sp (Q3).
+let q1_emitters = 4
+let q3_emitters = 5
+let density_ratio = ((stage2_p_ma + stage2_n_ma)/q3_emitters)/((stage1_p_ma + stage1_n_ma)/q1_emitters)
+
 * print the figures only for a running core
 if supply_ma > 5
   echo "vce_max_v = $&vce_max_v"
@@ -184,6 +198,13 @@ if supply_ma > 5
   echo "vb1_v = $&vb1_v"
   echo "vb2_v = $&vb2_v"
   echo "vcas_v = $&vcas_v"
+  if (stage1_p_ma > 0.1) & (stage1_n_ma > 0.1) & (stage2_p_ma > 0.1) & (stage2_n_ma > 0.1)
+    echo "stage1_side_ma = $&stage1_p_ma"
+    echo "stage1_side_ma = $&stage1_n_ma"
+    echo "density_ratio = $&density_ratio"
+  else
+    echo "dc: a stage side carries no current, no side figures"
+  end
 else
   echo "dc: the core did not start, no figures"
 end

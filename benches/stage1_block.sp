@@ -18,10 +18,10 @@ rinp rfp 0 50 $ port reference
 rinn rfn 0 50 $ as rinp
 
 * coils at the core edge
-xlbp lbp bp 0 coil l=100p $ as in the top netlist
-xlbn lbn bn 0 coil l=100p $ as xlbp
-xlc1p outp vtank 0 coil l=10.5p $ as in the top netlist
-xlc1n outn vtank 0 coil l=10.5p $ as xlc1p
+xlbp lbp bp 0 coil l=140p $ as in the top netlist
+xlbn lbn bn 0 coil l=140p $ as xlbp
+xlc1p outp vtank 0 coil l=16p $ as in the top netlist
+xlc1n outn vtank 0 coil l=16p $ as xlc1p
 
 * stage-2 input as the next stage loads the collectors
 xcmp outp s2p cap_cmim w=21u l=21u $ Cm of lna_stage2
@@ -32,10 +32,10 @@ xrb2n s2n vb1 0 rppd w=1u l=1.9u $ as xrb2p
 * bias supply, apart from the stage so that vsup carries the stage alone
 vbias bsup 0 {vdd}
 
-* vb1 from a diode-connected reference, one emitter against eight a side
-xrset bsup vb1 0 rppd w=1u l=9.4u $ about 2.5 kohm, 0.375 mA at 1.8 V
+* vb1 from a diode-connected reference, one emitter against four a side
+xrset bsup vb1 0 rppd w=2u l=9.4u $ about 1.25 kohm, 0.75 mA at 1.8 V
 xref vb1 refb 0 0 npn13G2 Nx=1 $ one emitter at the Q1 emitter density
-xrrefb vb1 refb 0 rppd w=0.5u l=30.4u $ Rb1 times eight, so its base drop matches Q1's
+xrrefb vb1 refb 0 rppd w=0.5u l=15.2u $ Rb1 times four, so its base drop matches Q1's
 xcvb1 vb1 0 cap_cmim w=26u l=26u $ 1 pF, holds vb1 for the RF bases
 
 * vcas at 0.9 vdd from an rppd divider

@@ -8,12 +8,12 @@ lsup sup supl 0.5n $ bond wire
 rsup supl vdd 0.5 $ as lsup
 vref refsup 0 {vdd}
 
-* vb2 reference, one Q3 emitter at a tenth of a side's current
-* The reference base sees ten times Rb2, so its Vbe drop matches that of the
+* vb2 reference, one Q3 emitter at a fifth of a side's current
+* The reference base sees five times Rb2, so its Vbe drop matches that of the
 * RF bases at any beta.
-xrref refsup vb2 0 rppd w=1u l=8.8u $ about 2.3 kohm, 0.4 mA into the reference at 1.8 V
-xqref vb2 refb 0 0 npn13G2 Nx=1 $ one emitter, a tenth of the ten a side
-xrrefb vb2 refb 0 rppd w=0.5u l=38u $ about 20 kohm, ten times Rb2
+xrref refsup vb2 0 rppd w=2u l=8.8u $ about 1.15 kohm, 0.8 mA into the reference at 1.8 V
+xqref vb2 refb 0 0 npn13G2 Nx=1 $ one emitter, a fifth of the five a side
+xrrefb vb2 refb 0 rppd w=1u l=9.5u $ about 2.7 kohm, five times Rb2
 
 * vcas at 0.9 of the supply
 xrcastop refsup vcas 0 rppd w=2u l=4.6u $ 630 ohm, one tenth of the divider
@@ -27,8 +27,8 @@ xdut inp inn b3p b3n
 + vb2 vcas vtank vdd 0 lna_stage2
 
 * output coils to vtank, 50-ohm ports
-xlc2p colp vtank 0 coil l=48p $ Lc2 as in the top netlist, for its series resistance
-xlc2n coln vtank 0 coil l=48p $ as xlc2p
+xlc2p colp vtank 0 coil l=50p $ Lc2 as in the top netlist, for its series resistance
+xlc2n coln vtank 0 coil l=50p $ as xlc2p
 rinp inp 0 50 $ port terminations
 rinn inn 0 50 $ as rinp
 routp outp 0 50 $ as rinp

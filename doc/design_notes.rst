@@ -144,7 +144,7 @@ Noise figure at slow_hot
    1. A longer line from Q1 to Q2 (15 to 140 um) to resonate the node between them: 6.12 to 6.03 dB, with Sdd11 worse by 2 dB.
    2. A shorter and wider cascode-base route: no change (6.55 dB against 6.52 dB).
    3. The Q2 emitter count: 4, 6, 8 and 10 gave 6.49, 6.07, 5.84 and 5.70 dB on the schematic. Q2 is now Nx=9.
-   4. More stage-1 current: +27 % gave 5.81 dB and +53 % 5.65 dB on the same netlist. The references of lna_bias had taken 12 mA (16 and 15 units), so they were cut to 8 units each (4.8 and 3.2 mA) and the current they gave back now runs stage 1 at 4.8 mA a side, 0.6 mA an emitter. The specification asks for about 3 mA a side; the higher current is kept because the noise figure at slow_hot does not close on the drawn leaves without it. The tone bench gives 46.7 mW at typical, against 54 mW.
+   4. More stage-1 current: +27 % gave 5.81 dB and +53 % 5.65 dB on the same netlist. The references of lna_bias had taken 12 mA (16 and 15 units), so they were cut to 8 units each (4.8 and 3.2 mA) and the current they gave back ran stage 1 at 4.8 mA a side, 0.6 mA an emitter, against the specification's about 3 mA. Stage 1 is back at 3 mA a side with fewer emitters (see Operating point at 3 and 4 mA a side).
 
    After a last search on the extracted leaves (Lb, Le, Lc1, Lc2, Cm, Cs, Cout, the de-Q resistor, the two Metal3 routes and the Q2 size), NF at slow_hot is 5.95 dB. That is 0.05 dB from the limit before lna_core is drawn. The values it settled on are Lb 96 pH, Lc1 14 pH, Lc2 64 pH, Cm 21 um, Cs 2.35 um, Cout 5.65 um, a de-Q rppd of 0.6 um (about 110 ohm), the Le line 91 um long, the interstage route 21 um by 40 um and the base route 15 um by 20 um on Metal3, the series line 11 um, and Q2 of Nx=9. The peaks are then 58.7, 60.9 and 62.8 GHz at slow_hot, typical and fast_cold.
 
@@ -469,7 +469,7 @@ The row holds the supply at 1.8 V, because the bench's (vdd - Vbe) / R reference
 lna_bias
 --------
 
-lna_bias sets both stage currents from a PTAT core through two HBT reference branches, and divides vcas from the supply. The kit's HBT mismatch model draws an area factor of 10 % sigma for each npn13G2 instance whatever its Nx, so every matched HBT of the block is built from several unit instances. xqa is 16 instances of Nx=1 and xqb 16 of Nx=8, which keeps the 1:8 area of the core. xref1 and xref2 are 8 units of Nx=1 each, each unit at the current density of the RF emitter that it copies, so the stage-1 reference runs at a ratio of one and the stage-2 reference at 5/4. A first cut used 16 and 15 units (6 mA each); the references then took 12 mA of the 54 mW budget, and the current they gave back now runs stage 1 at 4.8 mA a side (see the noise figure under Second pass).
+lna_bias sets both stage currents from a PTAT core through two HBT reference branches, and divides vcas from the supply. The kit's HBT mismatch model draws an area factor of 10 % sigma for each npn13G2 instance whatever its Nx, so every matched HBT of the block is built from several unit instances. xqa is 16 instances of Nx=1 and xqb 16 of Nx=8, which keeps the 1:8 area of the core. xref1 and xref2 are 8 units of Nx=1 each, each unit at the current density of the RF emitter that it copies. Since Q1 and Q3 became one-emitter instances (see Operating point at 3 and 4 mA a side), the stage-1 reference runs at a ratio of 1/2 and the stage-2 reference at 5/8, and each carries more current than the side it sets, because eight units are what hold its own mismatch to 3.5 %. A first cut used 16 and 15 units.
 
 .. list-table:: References at typical
    :header-rows: 1
@@ -478,30 +478,30 @@ lna_bias sets both stage currents from a PTAT core through two HBT reference bra
      - stage 1
      - stage 2
    * - RF side it copies
-     - Q1, 4 instances of Nx=2 a side
-     - Q3, 5 instances of Nx=2 a side
+     - Q1, 4 instances of Nx=1 a side, 3 mA
+     - Q3, 5 instances of Nx=1 a side, 4 mA
    * - reference units
-     - 8, 4.8 mA
-     - 8, 3.2 mA
+     - 8, 6 mA
+     - 8, 6.4 mA
    * - mirror ratio
-     - 1
-     - 5/4
+     - 1/2
+     - 5/8
    * - base resistor
-     - one Rb1, 2 kohm
-     - one Rb2 and four in parallel, 1.25 times Rb2 (Rb2 is about 550 ohm)
+     - two Rb1 in parallel, 1 kohm
+     - two Rb2 in parallel, then eight, 5/8 of Rb2 (Rb2 is about 550 ohm)
    * - emitter resistor
-     - 8 rsil of 1.52 ohm in parallel, the 0.19 ohm of the Le line and its straps
-     - none, Q3 sits on vss
+     - 1.52 ohm of rsil on each unit, 1.1 mV against the 0.57 mV of the Le line and its straps, a difference that the source count takes up
+     - 1.52 ohm of rsil on each unit, 1.2 mV, where Q3 sits on vss
    * - PMOS source
-     - 12 x 16 units of 25 uA
-     - 8 x 16 units of 25 uA
+     - 15 x 16 units of 25 uA
+     - 16 x 16 units of 25 uA
    * - cascode
      - 1 x Nx=8
      - 2 x Nx=4
 
 With 16 units, xqa runs at 9.4 uA an emitter instead of 150 uA, so its Vbe is lower and the core current follows Vt ln 12 more closely. xrptat is 4.86 um long (665 ohm) to bring the core current back to its design value, and xrtrim 30.9 um to keep its 12.5 times xrptat. The trim steps are +8 %, -16 % and -9 % for the codes 01, 10 and 11.
 
-The supply current at typical is 26.5 mA and the tone bench gives 47.8 mW, against the 54 mW limit. The two references take 12 mA of it. The rows of the whole amplifier hold at every corner, with lna_bias as schematic and as extracted: the least loop phase margin is 64.6 degrees on the schematic and 63.9 degrees extracted (both fast_cold), the start-up current at least 19.5 mA (slow_cold), the largest HBT collector-emitter voltage 1.34 V (xqb, fast_cold at -20 C) and the largest LV stress 1.30 V. That last figure is the drain-source voltage of xcopy at 1.98 V and 85 C, 16 mV from the 1.32 V limit. Its drain sits one low-density xqa Vbe above vss, so a change that lowers that Vbe further must be checked against the lv_stress row.
+The two references take 12.4 mA of the 27 mA that the amplifier draws at typical (48.7 mW from the tone bench, against the 54 mW limit). The rows of the whole amplifier hold at every corner, with lna_bias as schematic and as extracted: the least loop phase margin is 64.6 degrees on the schematic and 63.9 degrees extracted (both fast_cold), the start-up current at least 19.5 mA (slow_cold), the largest HBT collector-emitter voltage 1.34 V (xqb, fast_cold at -20 C) and the largest LV stress 1.30 V. That last figure is the drain-source voltage of xcopy at 1.98 V and 85 C, 16 mV from the 1.32 V limit. Its drain sits one low-density xqa Vbe above vss, so a change that lowers that Vbe further must be checked against the lv_stress row.
 
 Mismatch
 ~~~~~~~~
@@ -1281,6 +1281,76 @@ On these lines every sp row holds at every corner. The noise figure at slow_hot 
 
 Model fit of a detuned interstage
    Symptom: with the Lc1 slip planted (first 105 pH, then 21 pH in place of 10.5 pH), the model bench stopped at slow_hot with "neither stage compresses by 0.3 dB" (0.136 and 0.297 dB) or with a total noise factor below stage 1's, so signoff could not count the fault as caught. Cause: the bench's compression levels stopped at -14 dBm, set for a 1 dB point near -19 dBm, while on the drawn lines the 1 dB point is -16.5 dBm at typical and about -14 dBm at slow_hot, so a part with little gain barely compressed. Fix: a fifth level at -10 dBm in benches/model.py, and the slip planted as a misplaced decimal point (1.05 pH), which the fit follows at slow_hot (model gain 5.74 dB against the transistors' 5.74 dB).
+
+Operating point at 3 and 4 mA a side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stage 1 above a side's 3 mA
+   Symptom: on the drawn lines the Lc1 coils carried 4.70 mA a side at typical, where the specification asks for about 3 mA, and stage 2 ran 0.40 mA an emitter against stage 1's 0.59 (a density ratio of 0.67). Cause: the stage-1 reference had been raised to 4.8 mA for the noise figure at slow_hot (attempt 4 under Noise figure at slow_hot), and nothing judged the operating point. Fix: the dc bench prints each side's Lc1 current and the density ratio, judged by the project rows stage1_side_current (2.7 to 3.3 mA) and stage_density_ratio (0.9 to 1.1) at typical, and the circuit below.
+
+At 3 mA a side the emitter count of Q1 sets where the noise match lies. With the stage-1 leaf and lna_bias as schematics on the drawn lines of the earlier core, and the stage-1 reference's source resized to each count, the same netlist gave 6.37 dB at slow_hot with 4.8 mA on 8 emitters, and at about 3 mA:
+
+.. list-table:: Q1 emitters a side at about 3 mA, schematic stage 1 and bias
+   :header-rows: 1
+
+   * - Q1 emitters a side
+     - NF slow_hot at Lb 60, 100, 150 pH (dB)
+     - NF typical at Lb 150 pH (dB)
+     - Sdd11 typical at Lb 150 pH (dB)
+   * - 4 (Nx=1), 3.4 mA
+     - 6.89, 6.65, 6.63
+     - 4.59
+     - -15.0
+   * - 8 (Nx=2), 3.0 mA
+     - 6.95, 6.99, 7.44
+     - 5.10
+     - -8.6
+   * - 12 (Nx=3), 2.8 mA
+     - 7.77, 8.03, 8.77
+     - 6.06
+     - -6.0
+
+Four emitters at 0.75 mA each sit near the peak fT of the device, and the higher fT outweighs the larger base resistance at 60 GHz. Stage 2 at the same density takes 5.3 emitters for 4 mA, so Q3 became five one-emitter instances a side (0.8 mA each, a ratio of 1.07). Both arrays keep their instance counts and the pitch of two-emitter devices, so every route of lna_core keeps its length. Q2 (Nx=9) and Q4 (Nx=10) are unchanged.
+
+The sizes were searched on the extracted leaves with the Nx of their HBTs edited in the netlist and lna_bias as schematic, which reproduces the extracted figures of the earlier circuit exactly (Sdd21 18.07 dB at typical, NF 6.71 dB at slow_hot). With Lb 150 pH, Lc1 of 15, 19 and 23 pH put the slow_hot peak at 59.6, 56.4 and 53.7 GHz with NF 6.98, 6.47 and 6.44 dB. At Lc1 16.5 pH, Lb of 120, 150 and 180 pH gave 6.63, 6.72 and 7.11 dB at slow_hot, and at 16 pH, 130 and 140 pH gave 6.71 and 6.73 dB, with the worst Sdd11 at -8.02 dB (fast_cold, 120 pH) and -9.18 dB (slow_cold, 140 pH). Q2 of Nx=10 saved 0.05 dB and Q2 of Nx=7 cost 0.16 dB. Q4 of Nx=5 and 7 cost 0.1 and 0.04 dB and worsened Sdd22 at fast_cold to -8.2 and -9.3 dB.
+
+First attempt (and the last needed): Q1 4 x Nx=1 and Q3 5 x Nx=1 a side, the references at 6 and 6.4 mA (8 units each), Lb 140 pH, Lc1 16 pH, Lc2 50 pH, drawn and extracted, on the lines read back from the redrawn core (``signoff sim signoff/seriesmatchlna.toml BENCH --samples 0``):
+
+.. list-table:: Stage 1 at 3 mA a side, extracted on the drawn lines
+   :header-rows: 1
+
+   * - corner
+     - Sdd21 at 60 GHz (dB)
+     - peak (GHz)
+     - worst Sdd11 (dB)
+     - worst Sdd22 (dB)
+     - NF at 60 GHz (dB)
+   * - typical
+     - 18.81
+     - 60.95
+     - -10.16
+     - -14.54
+     - 4.63
+   * - slow_hot
+     - 13.71
+     - 59.34
+     - -10.51
+     - -11.88
+     - 6.56
+   * - slow_cold
+     - 15.85
+     - 60.42
+     - -9.78
+     - -12.25
+     - 5.02
+   * - fast_cold
+     - 22.07
+     - 62.23
+     - -9.51
+     - -11.93
+     - 3.31
+
+Stage 1 carries 2.99 mA a side at typical and the density ratio is 1.07. The noise figure at slow_hot is 6.56 dB, 0.15 dB below the 6.71 dB of the circuit at 4.8 mA, and every row that held still holds, with more margin on the slow_hot gain (13.71 against 13.00 dB), the slow_hot peak (59.34 against 58.51 GHz) and Sdd11 at fast_cold (-9.51 against -8.78 dB). The supply current rose from 26.0 to 27.0 mA, because the references now carry 12.4 mA. Lc2 went from 48 to 50 pH to balance Sdd22 at -11.9 dB at slow_hot and fast_cold (48 pH gave -10.9 dB at fast_cold). The noise figure at slow_hot still misses its 6.0 dB row.
 
 Capacitance against the whole core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

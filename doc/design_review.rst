@@ -182,7 +182,12 @@ A third review read the drawn leaves and lna_core, the line read-back, the model
      - p and n routes whose centre lines run parallel closer than three heights are written as coupled sections, from Kirschning and Jansen's coupled microstrip equations with the single line's cover correction.
      - tests/test_coupled.py: even- and odd-mode capacitance and inductance measured in ngspice within 5 % of the closed form, the closed form against a 2D field solve, a pair at 26.5 um reading back as two plain lines, garbled pairs failing, and the read-back of b3 carrying its coupling.
    * - 25 to 31
-     - Common mode on a real ground, stage two's current density, headroom at 1.62 V, trim codes 10 and 11, the start-up's release, the technique plot and the model's parameters at every corner.
+     - Common mode on a real ground, one reference for both stages, headroom at 1.62 V, trim codes 10 and 11, the start-up's release, the technique plot and the model's parameters at every corner.
      - high to low
      - Later work.
      - None yet. The benches still tie the chip's ground to the ports' reference, and trim codes 10 and 11 stay stretch rows.
+   * - 32
+     - Stage one ran 4.7 mA a side against about 3 mA, stage two at 0.67 of its density.
+     - low
+     - Q1 and Q3 are one-emitter instances at 3 and 4 mA a side.
+     - Rows stage1_side_current and stage_density_ratio, tests/test_benches.py.

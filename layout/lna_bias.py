@@ -380,18 +380,21 @@ hbt = Block("hbt", references + [cascodes, pulls] + core, centred=True)
 
 
 # build the PMOS mirror bank with a well tie between devices
-def pmos_row(drain, count):
+def pmos_row(drain, count, tail=()):
     devices = [tap("ntap1", 8, "vdd")]
     for _ in range(count):
         devices += [mos("pmos", 128, 1, 16, drain, "mirror", "vdd"), tap("ntap1", 8, "vdd")]
-    return Row(devices, gap=0.6, well=True)
+    return Row(devices + list(tail), gap=0.6, well=True)
 
 
-small = Row([tap("ntap1", 8, "vdd"), mos("pmos", 32, 1, 4, "mirror", "mirror", "vdd"), tap("ntap1", 8, "vdd"),
-             mos("pmos", 32, 1, 4, "diode", "mirror", "vdd"), tap("ntap1", 8, "vdd"),
-             mos("pmos", 16, 1, 2, "extra", "mirror", "vdd"), tap("ntap1", 8, "vdd"),
-             mos("pmos", 2, 1, 1, "sense", "mirror", "vdd"), tap("ntap1", 2, "vdd")], gap=0.6, well=True)
-bank = Block("pmos", [pmos_row("gate1", 4) for _ in range(3)] + [pmos_row("gate2", 4) for _ in range(2)] + [small])
+# Only eight rows fit under the top of the hbt block, so the short gate1 row
+# also carries the mirror diode and its small copies.
+small = [mos("pmos", 32, 1, 4, "mirror", "mirror", "vdd"), tap("ntap1", 8, "vdd"),
+         mos("pmos", 32, 1, 4, "diode", "mirror", "vdd"), tap("ntap1", 8, "vdd"),
+         mos("pmos", 16, 1, 2, "extra", "mirror", "vdd"), tap("ntap1", 8, "vdd"),
+         mos("pmos", 2, 1, 1, "sense", "mirror", "vdd"), tap("ntap1", 2, "vdd")]
+bank = Block("pmos", [pmos_row("gate1", 4) for _ in range(3)] + [pmos_row("gate1", 3, small)] +
+             [pmos_row("gate2", 4) for _ in range(4)])
 
 # place the followers, trim switches and start-up
 followers = Row([tap("ptap1", 10, "vss"), mos("nmos", 20, 1, 2, "vdd", "gate1", "vb1"), tap("ptap1", 10, "vss"),
@@ -409,10 +412,10 @@ divider = [rppd(2, 4.6, chain[k], chain[k + 1]) if k % 2 == 0 else rppd(2, 4.6, 
 resistors = Block("res", [
     Row([tap("ptap1", 4, "vss")] + divider, gap=0.6),
     Row([tap("ptap1", 4, "vss"), rppd(2, 4.86, "ptat", "vss"), rppd(1, 30.9, "ptat", "tap"),
-         rppd(0.5, 3.6, "vb1s", "base1"), rppd(1, 1.9, "vb2s", "base2_1"),
-         rppd(1, 1.9, "base2", "base2_1"), rppd(1, 1.9, "base2", "base2_1"), rppd(1, 1.9, "base2", "base2_1"),
-         rppd(1, 1.9, "base2", "base2_1"),
-         rppd(1, 2.86, "pulle1", "vss"), rppd(1, 2.86, "pulle2", "vss")], gap=0.6)])
+         rppd(0.5, 3.6, "vb1s", "base1"), rppd(0.5, 3.6, "vb1s", "base1"),
+         rppd(1, 2.86, "pulle1", "vss"), rppd(1, 2.86, "pulle2", "vss")], gap=0.6),
+    Row([tap("ptap1", 4, "vss")] + [rppd(1, 1.9, "vb2s", "base2_1") for _ in range(2)] +
+        [rppd(1, 1.9, "base2", "base2_1") for _ in range(8)], gap=0.6)])
 
 blocks = [resistors, hbt, bank, logic]
 caps = [(50, "vcas", "vss"), (26, "base1", "gate1"), (26, "base2", "gate2")]

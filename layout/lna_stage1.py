@@ -4,7 +4,8 @@ import math
 import pya
 
 # device sizes, as in spice/lna_stage1.sp
-Q1_NX = 2             # xq1p1..xq1n4
+Q1_NX = 1             # xq1p1..xq1n4
+Q1_SLOT_NX = 2        # the array keeps the pitch of two-emitter devices
 Q2_NX = 9             # xq2p, xq2n
 CIN = 18.0            # xcinp, xcinn, square side in um
 CCAS = 26.0           # xccas
@@ -166,7 +167,10 @@ def cmim(side, x, y):
 
 
 # Q1 array, two rows of four
-q1_width = 8.55 + 1.85 * (Q1_NX - 1)
+# Each device sits centred in a slot for two emitters, so the chain links and
+# the core's routes keep the lengths that the matching was sized on.
+q1_width = 8.55 + 1.85 * (Q1_SLOT_NX - 1)
+q1_pad = 0.925 * Q1_NX + PAD_OVERHANG
 q1_pitch = q1_width + RING_GAP
 for row, names in enumerate(Q1_ROWS):
     for index, suffix in enumerate(names):
@@ -177,17 +181,20 @@ q1_right = 3 * q1_pitch + q1_width / 2
 # The two emitters that the Le lines leave (p3 above the axis, n1 below it)
 # get a TopMetal1 tab in the middle lane, so that an 8 um line can start on
 # metal of its own net. The neck keeps 1.65 um from the base and collector pads.
-pad_right = q1_pitch + 2.05
+# The tab stands where a two-emitter pad would end, so that it keeps its space
+# to the collector links and the Le line's start stays clear of the link labels.
+pad_right = q1_pitch + q1_pad
+tab_left = q1_pitch + 0.925 * Q1_SLOT_NX + PAD_OVERHANG + 1.7
 for y in (Q1_ROW_Y, -Q1_ROW_Y):
-    rect("TM1", pya.DBox(pad_right - 0.2, y - 1.0, pad_right + 1.7, y + 1.0))
-    rect("TM1", pya.DBox(pad_right + 1.7, y - 4.0, pad_right + 5.7, y + 4.0))
+    rect("TM1", pya.DBox(pad_right - 0.2, y - 1.0, tab_left, y + 1.0))
+    rect("TM1", pya.DBox(tab_left, y - 4.0, tab_left + 4.0, y + 4.0))
 
 # The two bases that the lb lines feed get a TopMetal1 landing in the gap to
 # their left, between the emitter chain and the axis, for a 6 um TopMetal2
 # line on three rows of TopVia2. Three rows need 5.82 um, which sets Q1_ROW_Y:
 # the landing keeps 1.65 um from the emitter chain and stops 1 um short of
 # the axis, where the TopMetal2 lines keep their 2 um from their mirrors.
-pad_left = q1_pitch - 2.05
+pad_left = q1_pitch - q1_pad
 gap = q1_pitch / 2
 for mirrored in (False, True):
     trans = pya.DTrans(0, mirrored, 0.0, 0.0)

@@ -4,7 +4,8 @@ import pya
 # Device sizes in um, copied from spice/lna_stage2.sp; the placement follows them
 SIZES = {
     "cm": 21.0,            # xcmp, xcmn, square
-    "q3_nx": 2,            # xq3p1 .. xq3n5
+    "q3_nx": 1,            # xq3p1 .. xq3n5
+    "q3_slot_nx": 2,       # the array keeps the pitch of two-emitter devices
     "q4_nx": 10,           # xq4p, xq4n
     "rb2": (1.0, 1.9),     # xrb2p, xrb2n, w and l
     "rcas": (2.0, 1.5),    # xrcas
@@ -244,11 +245,13 @@ pad("vb2", rb2_x - 0.75, -1.0, rb2_x + 1.25, 1.0)
 # place Q3 in chain order, p1 p4 p2 p5 p3 over n3 n1 n4 n2 n5, the lower row mirrored
 rib_left = rb2_x + 2.1
 q3_x = rib_left + 4.4
-q3_pitch = ring_width(SIZES["q3_nx"]) + LANE
+q3_pitch = ring_width(SIZES["q3_slot_nx"]) + LANE
+# centre each device in its slot, so the chain links keep their lengths
+q3_shift = 1.85 * (SIZES["q3_slot_nx"] - SIZES["q3_nx"]) / 2
 top_row = ["q3p1", "q3p4", "q3p2", "q3p5", "q3p3"]
 bottom_row = ["q3n3", "q3n1", "q3n4", "q3n2", "q3n5"]
 for index, (upper, lower) in enumerate(zip(top_row, bottom_row)):
-    x = q3_x + index * q3_pitch
+    x = q3_x + index * q3_pitch + q3_shift
     hbt(upper, SIZES["q3_nx"], x, Q3_ROW)
     hbt(lower, SIZES["q3_nx"], x, -Q3_ROW, mirror=True)
 rib_right = q3_x + 4 * q3_pitch + q3_pitch - 3.35 + 0.6
@@ -257,11 +260,15 @@ rib_right = q3_x + 4 * q3_pitch + q3_pitch - 3.35 + 0.6
 # that rises in the gap to their right beyond the collector pads, so that a
 # 10 um e3 line can start on metal of its own net. Neck and tab keep 1.65 um
 # from every base and collector pad.
+# The tab stands where it would between two-emitter pads, clear of the
+# collector links on either side.
 pad_right = 1.85 * (SIZES["q3_nx"] - 1) + 0.975
+tab_left = 1.85 * (SIZES["q3_slot_nx"] - 1) + 0.975 + 1.65 - q3_shift
+tab_right = q3_pitch - 0.975 - 1.65 - q3_shift
 for mirror in (False, True):
-    frame = Frame(q3_x + 2 * q3_pitch, -Q3_ROW if mirror else Q3_ROW, mirror)
-    frame.rect("tm1", pad_right - 0.2, -0.95, pad_right + 1.65, 0.95)
-    frame.rect("tm1", pad_right + 1.65, -0.95, q3_pitch - 0.975 - 1.65, E3_TAB_TOP)
+    frame = Frame(q3_x + 2 * q3_pitch + q3_shift, -Q3_ROW if mirror else Q3_ROW, mirror)
+    frame.rect("tm1", pad_right - 0.2, -0.95, tab_left, 0.95)
+    frame.rect("tm1", tab_left, -0.95, tab_right, E3_TAB_TOP)
 
 # place the cascode-base decap on the axis with Q4p over it and Q4n under it
 column_left = rib_right + 2.0

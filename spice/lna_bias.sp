@@ -67,13 +67,13 @@ xsensed sense sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.6
 xsink kick sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies xsensed, 6 uA against the pull-up
 xkick mirror kick diode vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, its gate sits 0.8 V below its source once started
 
-* stage 1 reference, 8 units of 0.6 mA for a ratio of 1
+* stage 1 reference, 8 units of 0.75 mA for a ratio of 1/2
 * Eight unit instances hold the reference's own area mismatch to 3.5 %, as
-* for the eight Q1 instances it copies.
+* for the eight Q1 instances it copies, so it carries twice a side's current.
 * At 1.98 V and 85 C gate1 is only 0.15 to 0.25 V above coll1, so the cascode
 * runs in soft saturation. coll1 still follows the Q1 collector within 10 mV
 * and the stage current moves by under 1 %.
-xsource1_1 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ 16 units each, 192 units for 4.8 mA
+xsource1_1 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ 16 units each, 240 units for 6 mA
 xsource1_2 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource1_1
 xsource1_3 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource1_1
 xsource1_4 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource1_1
@@ -85,7 +85,10 @@ xsource1_9 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.3
 xsource1_10 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource1_1
 xsource1_11 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource1_1
 xsource1_12 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource1_1
-xcascode1_1 gate1 vcas coll1 vss npn13G2 Nx=8 $ 8 emitters at the Q2 density, so coll1 sits at the Q1 collector voltage
+xsource1_13 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource1_1
+xsource1_14 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource1_1
+xsource1_15 gate1 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource1_1
+xcascode1_1 gate1 vcas coll1 vss npn13G2 Nx=8 $ at about twice the Q2 density it holds coll1 about 20 mV below the Q1 collector, which the stage current hardly sees
 xref1_1 coll1 base1 emit1_1 vss npn13G2 Nx=1 $ one emitter of Q1 at the same current density
 xref1_2 coll1 base1 emit1_2 vss npn13G2 Nx=1 $ as xref1_1
 xref1_3 coll1 base1 emit1_3 vss npn13G2 Nx=1 $ as xref1_1
@@ -94,7 +97,7 @@ xref1_5 coll1 base1 emit1_5 vss npn13G2 Nx=1 $ as xref1_1
 xref1_6 coll1 base1 emit1_6 vss npn13G2 Nx=1 $ as xref1_1
 xref1_7 coll1 base1 emit1_7 vss npn13G2 Nx=1 $ as xref1_1
 xref1_8 coll1 base1 emit1_8 vss npn13G2 Nx=1 $ as xref1_1
-xemit1_1 emit1_1 vss vss rsil w=10.5u l=1u $ 1.5 ohm on each unit's own emitter, 8 together give the 0.19 ohm of the Le line and its straps at a ratio of 1
+xemit1_1 emit1_1 vss vss rsil w=10.5u l=1u $ 1.5 ohm, the unit's own emitter resistor, so the extraction keeps every unit apart; 1.1 mV, about 2 % of current above the Le line's drop
 xemit1_2 emit1_2 vss vss rsil w=10.5u l=1u $ as xemit1_1
 xemit1_3 emit1_3 vss vss rsil w=10.5u l=1u $ as xemit1_1
 xemit1_4 emit1_4 vss vss rsil w=10.5u l=1u $ as xemit1_1
@@ -102,7 +105,8 @@ xemit1_5 emit1_5 vss vss rsil w=10.5u l=1u $ as xemit1_1
 xemit1_6 emit1_6 vss vss rsil w=10.5u l=1u $ as xemit1_1
 xemit1_7 emit1_7 vss vss rsil w=10.5u l=1u $ as xemit1_1
 xemit1_8 emit1_8 vss vss rsil w=10.5u l=1u $ as xemit1_1
-xbase1_1 vb1s base1 vss rppd w=0.5u l=3.6u $ a copy of Rb1, 2 kohm for the ratio of 1
+xbase1_1 vb1s base1 vss rppd w=0.5u l=3.6u $ a copy of Rb1, two in parallel for the ratio of 1/2
+xbase1_2 vb1s base1 vss rppd w=0.5u l=3.6u $ as xbase1_1
 xfollow1 vdd gate1 vb1 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 20/1 um trades source headroom at 1.62 V against cascode headroom at 1.98 V
 xpull1 vb1 diode pulle1 vss npn13G2 Nx=4 $ mirrors four xqa units for the follower's own 20 uA pull-down
 xpullr1 pulle1 vss vss rppd w=1u l=2.86u $ 810 ohm drops Vt ln(1.9) at 20 uA
@@ -110,8 +114,8 @@ xpullr1 pulle1 vss vss rppd w=1u l=2.86u $ 810 ohm drops Vt ln(1.9) at 20 uA
 * capacitor still leaves under 40 degrees once vb1 carries 2 pF.
 xmiller1 base1 gate1 cap_cmim w=26u l=26u $ 1 pF puts the crossover near 40 MHz, bottom plate on gate1 away from the base node
 
-* stage 2 reference, 8 units of 0.4 mA for a ratio of 5/4
-xsource2_1 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ 16 units each, 128 units for 3.2 mA
+* stage 2 reference, 8 units of 0.8 mA for a ratio of 5/8
+xsource2_1 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ 16 units each, 256 units for 6.4 mA
 xsource2_2 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
 xsource2_3 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
 xsource2_4 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
@@ -119,6 +123,14 @@ xsource2_5 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.3
 xsource2_6 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
 xsource2_7 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
 xsource2_8 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
+xsource2_9 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
+xsource2_10 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
+xsource2_11 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
+xsource2_12 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
+xsource2_13 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
+xsource2_14 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
+xsource2_15 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
+xsource2_16 gate2 mirror vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u $ as xsource2_1
 xref2_1 coll2 base2 emit2_1 vss npn13G2 Nx=1 $ one emitter of Q3 at the same current density
 xref2_2 coll2 base2 emit2_2 vss npn13G2 Nx=1 $ as xref2_1
 xref2_3 coll2 base2 emit2_3 vss npn13G2 Nx=1 $ as xref2_1
@@ -127,7 +139,7 @@ xref2_5 coll2 base2 emit2_5 vss npn13G2 Nx=1 $ as xref2_1
 xref2_6 coll2 base2 emit2_6 vss npn13G2 Nx=1 $ as xref2_1
 xref2_7 coll2 base2 emit2_7 vss npn13G2 Nx=1 $ as xref2_1
 xref2_8 coll2 base2 emit2_8 vss npn13G2 Nx=1 $ as xref2_1
-xemit2_1 emit2_1 vss vss rsil w=10.5u l=1u $ 1.5 ohm, the unit's own emitter resistor, so the extraction keeps every unit apart; 0.6 mV, about 2 % of current
+xemit2_1 emit2_1 vss vss rsil w=10.5u l=1u $ 1.5 ohm, the unit's own emitter resistor, so the extraction keeps every unit apart; 1.2 mV, about 4 % of current
 xemit2_2 emit2_2 vss vss rsil w=10.5u l=1u $ as xemit2_1
 xemit2_3 emit2_3 vss vss rsil w=10.5u l=1u $ as xemit2_1
 xemit2_4 emit2_4 vss vss rsil w=10.5u l=1u $ as xemit2_1
@@ -135,13 +147,18 @@ xemit2_5 emit2_5 vss vss rsil w=10.5u l=1u $ as xemit2_1
 xemit2_6 emit2_6 vss vss rsil w=10.5u l=1u $ as xemit2_1
 xemit2_7 emit2_7 vss vss rsil w=10.5u l=1u $ as xemit2_1
 xemit2_8 emit2_8 vss vss rsil w=10.5u l=1u $ as xemit2_1
-xcascode2_1 gate2 vcas coll2 vss npn13G2 Nx=4 $ two halves of 4 emitters at the Q4 density, either side of xcascode1
+xcascode2_1 gate2 vcas coll2 vss npn13G2 Nx=4 $ two halves of 4 emitters either side of xcascode1, at twice the Q4 density as xcascode1 is
 xcascode2_2 gate2 vcas coll2 vss npn13G2 Nx=4 $ as xcascode2_1
-xbase2_1 vb2s base2_1 vss rppd w=1u l=1.9u $ a copy of Rb2 and four in parallel, 1.25 times Rb2 for the ratio of 5/4
-xbase2_2 base2_1 base2 vss rppd w=1u l=1.9u $ as xbase2_1
+xbase2_1 vb2s base2_1 vss rppd w=1u l=1.9u $ two copies of Rb2 in parallel, then eight, 5/8 of Rb2 for the ratio of 5/8
+xbase2_2 vb2s base2_1 vss rppd w=1u l=1.9u $ as xbase2_1
 xbase2_3 base2_1 base2 vss rppd w=1u l=1.9u $ as xbase2_1
 xbase2_4 base2_1 base2 vss rppd w=1u l=1.9u $ as xbase2_1
 xbase2_5 base2_1 base2 vss rppd w=1u l=1.9u $ as xbase2_1
+xbase2_6 base2_1 base2 vss rppd w=1u l=1.9u $ as xbase2_1
+xbase2_7 base2_1 base2 vss rppd w=1u l=1.9u $ as xbase2_1
+xbase2_8 base2_1 base2 vss rppd w=1u l=1.9u $ as xbase2_1
+xbase2_9 base2_1 base2 vss rppd w=1u l=1.9u $ as xbase2_1
+xbase2_10 base2_1 base2 vss rppd w=1u l=1.9u $ as xbase2_1
 xfollow2 vdd gate2 vb2 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ as xfollow1
 xpull2 vb2 diode pulle2 vss npn13G2 Nx=4 $ as xpull1
 xpullr2 pulle2 vss vss rppd w=1u l=2.86u $ as xpullr1

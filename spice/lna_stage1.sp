@@ -15,17 +15,17 @@ xcinn rfn lbn cap_cmim w=18u l=18u $ as xcinp
 * mirror image of the p row, so every p route has an n route of its own length
 * Four instances a side, because the kit's mismatch draws 10 % of area per
 * instance whatever its Nx, and the stage current follows their mean.
-xq1p1 q1p1_c q1p1_b q1p1_e vss npn13G2 Nx=2 $ 8 emitters a side carry 4.8 mA, 0.6 mA an emitter, for the fT that the noise figure needs slow and hot
-xq1n1 q1n1_c q1n1_b q1n1_e vss npn13G2 Nx=2 $ as xq1p1
-xq1n2 q1n2_c q1n2_b q1n2_e vss npn13G2 Nx=2 $ as xq1p1
-xq1p2 q1p2_c q1p2_b q1p2_e vss npn13G2 Nx=2 $ as xq1p1
-xq1n3 q1n3_c q1n3_b q1n3_e vss npn13G2 Nx=2 $ as xq1p1
-xq1p3 q1p3_c q1p3_b q1p3_e vss npn13G2 Nx=2 $ as xq1p1
-xq1p4 q1p4_c q1p4_b q1p4_e vss npn13G2 Nx=2 $ as xq1p1
-xq1n4 q1n4_c q1n4_b q1n4_e vss npn13G2 Nx=2 $ as xq1p1
+xq1p1 q1p1_c q1p1_b q1p1_e vss npn13G2 Nx=1 $ 4 emitters a side carry 3 mA, 0.75 mA an emitter; at 3 mA the noise figure is lowest with 4 emitters, not 8 or 12
+xq1n1 q1n1_c q1n1_b q1n1_e vss npn13G2 Nx=1 $ as xq1p1
+xq1n2 q1n2_c q1n2_b q1n2_e vss npn13G2 Nx=1 $ as xq1p1
+xq1p2 q1p2_c q1p2_b q1p2_e vss npn13G2 Nx=1 $ as xq1p1
+xq1n3 q1n3_c q1n3_b q1n3_e vss npn13G2 Nx=1 $ as xq1p1
+xq1p3 q1p3_c q1p3_b q1p3_e vss npn13G2 Nx=1 $ as xq1p1
+xq1p4 q1p4_c q1p4_b q1p4_e vss npn13G2 Nx=1 $ as xq1p1
+xq1n4 q1n4_c q1n4_b q1n4_e vss npn13G2 Nx=1 $ as xq1p1
 
 * cascodes
-xq2p q2p_c q2p_b q2p_e vss npn13G2 Nx=9 $ one emitter more than Q1, which lowers the cascode's share of the noise at slow_hot by about 0.1 dB
+xq2p q2p_c q2p_b q2p_e vss npn13G2 Nx=9 $ larger than Q1, which lowers the cascode's share of the noise at slow_hot
 xq2n q2n_c q2n_b q2n_e vss npn13G2 Nx=9 $ as xq2p
 
 * base feeds
@@ -38,7 +38,7 @@ xccas casb vss cap_cmim w=26u l=26u $ 1 pF, a few ohms at 60 GHz for the common 
 
 * The Lc1 supply ends meet on vtank, a differential virtual ground. The
 * resistor to the decoupled supply damps only common-mode currents.
-xrcm vtank vdd vss rsil w=4u l=6u $ about 13 ohm, 125 mV at 9.6 mA
+xrcm vtank vdd vss rsil w=4u l=6u $ about 13 ohm, 80 mV at 6 mA
 
 * supply decap
 xcdd vdd vss cap_cmim w=36u l=36u $ 1.9 pF at the stage

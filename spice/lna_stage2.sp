@@ -14,19 +14,19 @@ xcmn inn b3n cap_cmim w=21u l=21u $ as xcmp
 * output pair in chain order, p1 p4 p2 p5 p3 over n3 n1 n4 n2 n5, mirrored as
 * in lna_stage1
 * Five instances a side, for the same mismatch reason as the input pair.
-xq3p1 q3p1_c q3p1_b q3p1_e vss npn13G2 Nx=2 $ 10 emitters a side give 4.0 mA, 0.4 mA an emitter
-xq3n1 q3n1_c q3n1_b q3n1_e vss npn13G2 Nx=2 $ as xq3p1
-xq3p2 q3p2_c q3p2_b q3p2_e vss npn13G2 Nx=2 $ as xq3p1
-xq3n2 q3n2_c q3n2_b q3n2_e vss npn13G2 Nx=2 $ as xq3p1
-xq3p3 q3p3_c q3p3_b q3p3_e vss npn13G2 Nx=2 $ as xq3p1
-xq3n3 q3n3_c q3n3_b q3n3_e vss npn13G2 Nx=2 $ as xq3p1
-xq3p4 q3p4_c q3p4_b q3p4_e vss npn13G2 Nx=2 $ as xq3p1
-xq3n4 q3n4_c q3n4_b q3n4_e vss npn13G2 Nx=2 $ as xq3p1
-xq3p5 q3p5_c q3p5_b q3p5_e vss npn13G2 Nx=2 $ as xq3p1
-xq3n5 q3n5_c q3n5_b q3n5_e vss npn13G2 Nx=2 $ as xq3p1
+xq3p1 q3p1_c q3p1_b q3p1_e vss npn13G2 Nx=1 $ 5 emitters a side carry 4 mA, 0.8 mA an emitter, the nearest whole count to stage 1's density
+xq3n1 q3n1_c q3n1_b q3n1_e vss npn13G2 Nx=1 $ as xq3p1
+xq3p2 q3p2_c q3p2_b q3p2_e vss npn13G2 Nx=1 $ as xq3p1
+xq3n2 q3n2_c q3n2_b q3n2_e vss npn13G2 Nx=1 $ as xq3p1
+xq3p3 q3p3_c q3p3_b q3p3_e vss npn13G2 Nx=1 $ as xq3p1
+xq3n3 q3n3_c q3n3_b q3n3_e vss npn13G2 Nx=1 $ as xq3p1
+xq3p4 q3p4_c q3p4_b q3p4_e vss npn13G2 Nx=1 $ as xq3p1
+xq3n4 q3n4_c q3n4_b q3n4_e vss npn13G2 Nx=1 $ as xq3p1
+xq3p5 q3p5_c q3p5_b q3p5_e vss npn13G2 Nx=1 $ as xq3p1
+xq3n5 q3n5_c q3n5_b q3n5_e vss npn13G2 Nx=1 $ as xq3p1
 
 * cascodes
-xq4p q4p_c q4p_b q4p_e vss npn13G2 Nx=10 $ same emitter count as Q3
+xq4p q4p_c q4p_b q4p_e vss npn13G2 Nx=10 $ the output match is sized on its collector capacitance
 xq4n q4n_c q4n_b q4n_e vss npn13G2 Nx=10 $ as xq4p
 
 * base feeds

@@ -31,12 +31,12 @@ xbias b_vdd vss b_trim0 b_trim1 b_vcas b_vb1 vb1s_bias b_vb2 vb2s_bias lna_bias
 
 
 * coils at the core edge, each its target less its routes
-xlbp lbp_a lbp_b vss coil l=100p $ series base coil, tunes out the Q1 input capacitance with the Le line; raised until Sdd11 holds at fast_cold
-xlbn lbn_a lbn_b vss coil l=100p $ as xlbp
-xlc1p lc1p_a lc1p_b vss coil l=10.5p $ small, so the wide Metal3 interstage route's fixed capacitance can carry most of the tank; puts the slow_hot and fast_cold peaks near 58.5 and 62.3 GHz
-xlc1n lc1n_a lc1n_b vss coil l=10.5p $ as xlc1p
-xlc2p lc2p_a lc2p_b vss coil l=48p $ shunt arm of the output match, tunes out the Q4 collector capacitance; sets Sdd22 near -11.6 dB at both fast_cold and slow_hot
-xlc2n lc2n_a lc2n_b vss coil l=48p $ as xlc2p
+xlbp lbp_a lbp_b vss coil l=140p $ series base coil, tunes out the Q1 input capacitance with the Le line; set between the noise figure at slow_hot and Sdd11 at fast_cold
+xlbn lbn_a lbn_b vss coil l=140p $ as xlbp
+xlc1p lc1p_a lc1p_b vss coil l=16p $ small, so the wide Metal3 interstage route's fixed capacitance can carry most of the tank; puts the slow_hot and fast_cold peaks near 59.3 and 62.2 GHz
+xlc1n lc1n_a lc1n_b vss coil l=16p $ as xlc1p
+xlc2p lc2p_a lc2p_b vss coil l=50p $ shunt arm of the output match, tunes out the Q4 collector capacitance; sets Sdd22 near -11.9 dB at both fast_cold and slow_hot
+xlc2n lc2n_a lc2n_b vss coil l=50p $ as xlc2p
 
 * routes, stage-1 side of the cut
 xr1 inp s1_rfp inn s1_rfn s1_lbp lbp_a s1_lbn lbn_a lbp_b s1_q1p3_b lbn_b

@@ -27,6 +27,7 @@ def run_bench(bench, dut, tmp_path, temp=27.0, vdd=1.8, params=""):
     body = body.replace(".control", f"{params}\n.control", 1)
     deck = f"{title}\n.temp {temp}\n{body}\n"
     (tmp_path / "run.sp").write_text(deck)
+    write_probes(text, tmp_path)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=120)
@@ -36,6 +37,20 @@ def run_bench(bench, dut, tmp_path, temp=27.0, vdd=1.8, params=""):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures, result.stdout + result.stderr
+
+
+def write_probes(text, tmp_path):
+    """Give every core and bias node that a bench reads a resistor to vss."""
+    core = sorted(set(re.findall(r"v\(xdut\.xcore\.(\w+)\)", text)))
+    bias = sorted(set(re.findall(r"v\(xdut\.xcore\.xbias\.(\w+)\)", text)))
+    (tmp_path / "probed_core.sp").write_text("".join(f"rprobe_{n} {n} vss 1k\n" for n in core))
+    (tmp_path / "probed_bias.sp").write_text("".join(f"rprobe_{n} {n} vss 1k\n" for n in bias))
+
+
+def emitters_a_side(cell, prefix):
+    """Sum of Nx over the instances of one side of a stage's input pair."""
+    text = (ROOT / "spice" / f"{cell}.sp").read_text()
+    return sum(int(nx) for nx in re.findall(rf"^{prefix}\d+ .* npn13G2 Nx=(\d+)", text, re.M))
 
 
 def two_pole_margin(gain, first_hz, second_hz):
@@ -92,3 +107,37 @@ def test_loop_without_crossover_prints_no_margin(tmp_path):
     params = ".param gain_1=0.5 second_1=100e6 gain_2=0.5 second_2=100e6"
     figures, log = run_bench("loop", "bench_loop_two_pole.sp", tmp_path, params=params)
     assert "phase_margin_deg" not in figures, log
+
+
+def stage_currents(i1p, i1n, i2p, i2n):
+    return f".param i1p={i1p} i1n={i1n} i2p={i2p} i2n={i2n}"
+
+
+def test_dc_emitter_counts_follow_the_stages():
+    print("dc bench emitter counts against the Q1 and Q3 instances of the stage netlists")
+    text = (ROOT / "benches" / "dc.sp").read_text()
+    q1 = int(re.search(r"let q1_emitters = (\d+)", text).group(1))
+    q3 = int(re.search(r"let q3_emitters = (\d+)", text).group(1))
+    assert q1 == emitters_a_side("lna_stage1", "xq1p") == emitters_a_side("lna_stage1", "xq1n")
+    assert q3 == emitters_a_side("lna_stage2", "xq3p") == emitters_a_side("lna_stage2", "xq3n")
+
+
+@pytest.mark.parametrize("first, second", [((3e-3, 3.3e-3), (4e-3, 4.6e-3)), ((4e-3, 4.6e-3), (3e-3, 3.3e-3))])
+def test_dc_side_currents_and_density(tmp_path, first, second):
+    print(f"dc bench on collector coils drawing {first} A (stage 1) and {second} A (stage 2)")
+    text = (ROOT / "benches" / "dc.sp").read_text()
+    q1 = int(re.search(r"let q1_emitters = (\d+)", text).group(1))
+    q3 = int(re.search(r"let q3_emitters = (\d+)", text).group(1))
+    figures, log = run_bench("dc", "bench_dc_stages.sp", tmp_path, params=stage_currents(*first, *second))
+    sides = [float(value) for value in re.findall(r"^stage1_side_ma = ([-+0-9.eE]+)", log, re.M)]
+    assert sides == pytest.approx([first[0] * 1e3, first[1] * 1e3], rel=1e-3), log
+    expected = (sum(second) / q3) / (sum(first) / q1)
+    assert figures["density_ratio"] == pytest.approx(expected, rel=1e-3), log
+
+
+def test_dc_prints_no_side_figures_for_a_dead_side(tmp_path):
+    print("dc bench with one stage-1 side carrying no current must print no side figures")
+    figures, log = run_bench("dc", "bench_dc_stages.sp", tmp_path, params=stage_currents(0, 3e-3, 4e-3, 4e-3))
+    assert "supply_ma" in figures, log
+    assert "stage1_side_ma" not in figures, log
+    assert "density_ratio" not in figures, log
