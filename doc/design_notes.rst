@@ -175,6 +175,9 @@ Compression
       * - leaves of commit e494ae5 (lb landings, wider lines)
         - -18.81
         - -19.24
+      * - drawn lines, stage 1 at 3 mA a side (commit c710835)
+        - -18.92
+        - -19.19
 
    On that circuit the first two runs of `make p1db-settled` did not finish, one at its 60-minute limit and one still running after 180 minutes, both on Sparse 1.3. With KLU (see the next note) the 400-cycle run took about 65 minutes and gave -19.41 dBm against -19.04 dBm at 40 cycles, a gap of 0.37 dB, inside the 0.5 dB asked for. A single copy at -19 dBm run for 250 cycles shows why the gap closed: the stage-1 base and vb1 stay within 0.4 mV of their operating point, the stage-2 base moves by about 3 mV within 20 cycles and then holds, and the compression at -19 dBm reads 1.04 dB after 40 cycles and 1.10 to 1.15 dB from 80 cycles on. Between the second and the third row the stage-1 current, the references and the matching networks all changed, so no single change is named as the cause. On the leaves of commit d550091 the 400-cycle run (``make p1db-settled``, 59 minutes) gave -19.27 dBm against -18.82 dBm at 40 cycles in the sign-off run of the same leaves, a gap of 0.45 dB. On the leaves of commit e494ae5 it gave -19.24 dBm against -18.81 dBm (57 minutes), a gap of 0.43 dB. On the drawn lines of commit 8163996 it gave -16.62 dBm against -16.45 dBm in that commit's sign-off run, a gap of 0.17 dB.
 
@@ -848,7 +851,7 @@ Vias at line ends and TopMetal2 spaces
 Status
 ~~~~~~
 
-All 95 routes are drawn, and every n route has the layer, width, length and end metals of its p partner. ``signoff run signoff/lna_core.toml`` finds no DRC violation and an LVS match (172 devices and 18 ports), and ``signoff run signoff/lna_core_open.toml`` finds no DRC violation and an LVS match (172 devices and 20 ports). Both configurations end in SIGNOFF PASS with their rows (core_current, and edge_isolation and core_area for the open core). The window of core_current was first set round the 15.5 mA of the first circuit, before stage 1 went to 4.8 mA a side; it now holds 16 to 31 mA round the 26.6 mA that the drawn core draws at typical (19.5 to 27.5 mA over the corners). The open core's bench (benches/core_open_block.sp) drives every edge pin at 1 V and reads its leakage to vss, which only the 1 Tohm shunt of each node gives. The three leaves pass their own sign-off. ``make lines`` reads all 95 routes back, each between the nets of its table row, and every row of the amplifier is judged on those lines. The amplifier on them is described below.
+All 95 routes are drawn, and every n route has the layer, width, length and end metals of its p partner. ``signoff run signoff/lna_core.toml`` finds no DRC violation and an LVS match (172 devices and 18 ports), and ``signoff run signoff/lna_core_open.toml`` finds no DRC violation and an LVS match (172 devices and 20 ports). Both configurations end in SIGNOFF PASS with their rows (core_current, and edge_isolation and core_area for the open core). The window of core_current holds 16 to 31 mA round the 27.3 mA that the drawn core draws at typical (19.9 to 28.2 mA over the corners). The open core's bench (benches/core_open_block.sp) drives every edge pin at 1 V and reads its leakage to vss, which only the 1 Tohm shunt of each node gives. The three leaves pass their own sign-off. ``make lines`` reads all 95 routes back, each between the nets of its table row, and every row of the amplifier is judged on those lines. The amplifier on them is described below.
 
 The planted fault tests/faults/le_stack_on_ground.patch adds a via stack from the Metal2 ground to TopMetal1 on each Le emitter tab, which shorts the emitters to vss. With it the LVS of lna_core still matches, because its schematic joins each emitter to vss through the Le route, while the LVS of lna_core_open fails with the emitters on the vss port. signoff runs it as the fault of signoff/lna_core_open.toml.
 
@@ -1350,7 +1353,7 @@ First attempt (and the last needed): Q1 4 x Nx=1 and Q3 5 x Nx=1 a side, the ref
      - -11.93
      - 3.31
 
-Stage 1 carries 2.99 mA a side at typical and the density ratio is 1.07. The noise figure at slow_hot is 6.56 dB, 0.15 dB below the 6.71 dB of the circuit at 4.8 mA, and every row that held still holds, with more margin on the slow_hot gain (13.71 against 13.00 dB), the slow_hot peak (59.34 against 58.51 GHz) and Sdd11 at fast_cold (-9.51 against -8.78 dB). The supply current rose from 26.0 to 27.0 mA, because the references now carry 12.4 mA. Lc2 went from 48 to 50 pH to balance Sdd22 at -11.9 dB at slow_hot and fast_cold (48 pH gave -10.9 dB at fast_cold). The noise figure at slow_hot still misses its 6.0 dB row.
+Stage 1 carries 2.99 mA a side at typical and the density ratio is 1.07. The noise figure at slow_hot is 6.56 dB, 0.15 dB below the 6.71 dB of the circuit at 4.8 mA, and every row that held still holds, with more margin on the slow_hot gain (13.71 against 13.00 dB), the slow_hot peak (59.34 against 58.51 GHz) and Sdd11 at fast_cold (-9.51 against -8.78 dB). The supply current rose from 26.0 to 27.0 mA, because the references now carry 12.4 mA. Lc2 went from 48 to 50 pH to balance Sdd22 at -11.9 dB at slow_hot and fast_cold (48 pH gave -10.9 dB at fast_cold). The noise figure at slow_hot still misses its 6.0 dB row. The CI run on commit c710835 gives the same figures, and the 40-cycle compression point there is -18.92 dBm, against -16.45 dBm with stage 1 at 4.8 mA a side, 5.1 dB inside the -24 dBm row.
 
 Capacitance against the whole core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -47,7 +47,7 @@ def main(argv=None):
     text = ["Crossings", "=========", "",
             "These figures come from `make crossings`, which runs the sp, noise, dc and startup benches "
             "once at each crossing of the specification's ranges, on the three drawn leaves as extracted, with the "
-            "lines of routes/estimated.csv. The verdict column is the one that signoff sim printed for each row. "
+            "lines read back from the drawn lna_core. The verdict column is the one that signoff sim printed for each row. "
             f"Run: {args.label}.", ""]
     for name, figures, rows in sections:
         title = name.replace("_", " ")

@@ -16,47 +16,49 @@ seriesmatchlna is a differential low-noise amplifier for 57 to 64 GHz on IHP SG1
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone, which runs `signoff run signoff/seriesmatchlna.toml` through `make signoff`) on commit c2a0aad, whose circuits and benches this revision keeps. `make signoff` leaves its table in build/signoff/seriesmatchlna/spec/table.md. Every transistor figure is extracted: the three drawn leaves (lna_stage1, lna_stage2, lna_bias) are simulated from their extracted netlists, joined by the lines that `make lines` reads back from the drawn core lna_core (build/gds/lna_core.gds). Each stage leaf carries its share of the core's ground plane, every via stack is sized from the cuts drawn at its end, every line ends at the edges of its pads, and the p and n lines that run side by side are coupled. The model rows compare the real-number model, fitted at each corner in the same run, with those extracted netlists. The datasheet (doc/datasheet.rst) gives every row with its source.
+The figures below come from the CI run (`.ci/run` on a clean clone, which runs `signoff run signoff/seriesmatchlna.toml` through `make signoff`) on commit c710835, whose circuits and benches this revision keeps. `make signoff` leaves its table in build/signoff/seriesmatchlna/spec/table.md. Every transistor figure is extracted: the three drawn leaves (lna_stage1, lna_stage2, lna_bias) are simulated from their extracted netlists, joined by the lines that `make lines` reads back from the drawn core lna_core (build/gds/lna_core.gds). Each stage leaf carries its share of the core's ground plane, every via stack is sized from the cuts drawn at its end, every line ends at the edges of its pads, and the p and n lines that run side by side are coupled. The model rows compare the real-number model, fitted at each corner in the same run, with those extracted netlists. The datasheet (doc/datasheet.rst) gives every row with its source.
 
 | row | figure | limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| function_typical | tone gain, 8 mismatch samples (dB), extracted | at least 12 | 17.31 to 18.39 | | | |
-| function | tone gain (dB), extracted | at least 12 | 18.05 | 12.98 | 14.84 | 21.48 |
-| sdd21 | Sdd21 at 60 GHz (dB), extracted | at least 12 | 18.07 | 13.00 | 14.86 | 21.47 |
-| peak_frequency | Sdd21 peak (GHz), extracted | 58 to 64 | 60.53 | 58.51 | 59.57 | 62.33 |
-| sdd11 | worst Sdd11, 57 to 64 GHz (dB), extracted | at most -8 | -9.52 | -9.97 | -9.39 | -8.78 |
-| sdd11_stretch | as above, stretch (dB), extracted | at most -12 | *-9.52* | *-9.97* | *-9.39* | *-8.78* |
-| k_differential | least K, differential, extracted | above 1 | 270.2 | 334.7 | 288.4 | 237.3 |
-| delta_differential | largest abs(delta), differential, extracted | below 1 | 0.959 | 0.951 | 0.961 | 0.962 |
-| k_common | least K, common mode, extracted | above 1 | 19.2 | 17.9 | 21.5 | 18.6 |
-| delta_common | largest abs(delta), common mode, extracted | below 1 | 0.968 | 0.958 | 0.969 | 0.973 |
-| noise_figure | NF at 60 GHz (dB), extracted | at most 6.0 | 4.71 | **6.71** | 5.13 | 3.34 |
-| noise_figure_stretch | as above, stretch (dB), extracted | at most 5.0 | 4.71 | *6.71* | *5.13* | 3.34 |
-| input_p1db | input 1 dB compression, 40 cycles (dBm), extracted | at least -24 | -16.45 | | | |
-| power | supply power (mW), extracted | at most 54 | 46.89 | | | |
-| vce_max | largest HBT Vce at 1.98 V, -20 C / 85 C (V), extracted | at most 1.5 | 1.306 / 1.237 | 1.272 / 1.204 | 1.272 / 1.204 | 1.342 / 1.270 |
-| bias_loop_stability | least phase margin (degrees), extracted | at least 45 | 67.6 | 74.6 | 69.3 | 63.8 |
-| startup | supply current, the lower of the ramp-and-kick and static-supply copies (mA), extracted | at least 8 | 26.02 | 27.09 | 19.11 | 24.68 |
-| model_gain | model gain minus Sdd21 (dB), model against extracted | -1 to 1 | 0.008 | -0.000 | -0.005 | -0.004 |
-| model_gain_floor | model gain at 60 GHz (dB), model, project | at least 12 | 18.08 | 13.00 | 14.85 | 21.47 |
-| lv_stress | largest LV MOS voltage at 1.98 V, -20 C / 85 C (V), extracted, project | at most 1.32 | 1.192 / 1.304 | 1.188 / 1.299 | 1.188 / 1.299 | 1.193 / 1.306 |
-| vce_peak | largest RF HBT Vce up to the 1 dB point, 1.98 V (V), extracted, project | at most 1.5 | 1.131 | | | 1.240 |
-| sdd22 | worst Sdd22, 57 to 64 GHz (dB), extracted, project | at most -10 | -14.21 | -11.87 | -12.24 | -11.57 |
-| stage1_current_spread | stage-1 current, sigma over mean of 8 samples, extracted, project | at most 0.06 | 0.037 | | | |
-| stage2_current_spread | stage-2 current, sigma over mean of 8 samples, extracted, project | at most 0.06 | 0.044 | | | |
-| sdd21_mismatch | Sdd21 at 60 GHz, 8 samples (dB), extracted, project | at least 12 | 17.33 to 18.41 | | | |
-| peak_frequency_mismatch | Sdd21 peak, 8 samples (GHz), extracted, project | 58 to 64 | 60.29 to 61.09 | | | |
-| sdd11_mismatch | worst Sdd11, 8 samples (dB), extracted, project | at most -8 | -9.57 to -9.37 | | | |
+| function_typical | tone gain, 8 mismatch samples (dB), extracted | at least 12 | 18.37 to 19.36 | | | |
+| function | tone gain (dB), extracted | at least 12 | 18.80 | 13.69 | 15.82 | 22.08 |
+| sdd21 | Sdd21 at 60 GHz (dB), extracted | at least 12 | 18.81 | 13.71 | 15.85 | 22.07 |
+| peak_frequency | Sdd21 peak (GHz), extracted | 58 to 64 | 60.95 | 59.34 | 60.42 | 62.23 |
+| sdd11 | worst Sdd11, 57 to 64 GHz (dB), extracted | at most -8 | -10.16 | -10.51 | -9.78 | -9.51 |
+| sdd11_stretch | as above, stretch (dB), extracted | at most -12 | *-10.16* | *-10.51* | *-9.78* | *-9.51* |
+| k_differential | least K, differential, extracted | above 1 | 437.5 | 499.6 | 395.9 | 433.2 |
+| delta_differential | largest abs(delta), differential, extracted | below 1 | 0.958 | 0.953 | 0.960 | 0.959 |
+| k_common | least K, common mode, extracted | above 1 | 29.2 | 27.7 | 34.6 | 28.8 |
+| delta_common | largest abs(delta), common mode, extracted | below 1 | 0.968 | 0.961 | 0.969 | 0.971 |
+| noise_figure | NF at 60 GHz (dB), extracted | at most 6.0 | 4.63 | **6.56** | 5.02 | 3.31 |
+| noise_figure_stretch | as above, stretch (dB), extracted | at most 5.0 | 4.63 | *6.56* | *5.02* | 3.31 |
+| input_p1db | input 1 dB compression, 40 cycles (dBm), extracted | at least -24 | -18.92 | | | |
+| power | supply power (mW), extracted | at most 54 | 48.67 | | | |
+| vce_max | largest HBT Vce at 1.98 V, -20 C / 85 C (V), extracted | at most 1.5 | 1.306 / 1.236 | 1.271 / 1.203 | 1.271 / 1.203 | 1.341 / 1.269 |
+| bias_loop_stability | least phase margin (degrees), extracted | at least 45 | 69.5 | 82.2 | 72.4 | 65.6 |
+| startup | supply current, the lower of the ramp-and-kick and static-supply copies (mA), extracted | at least 8 | 27.02 | 27.91 | 19.75 | 25.67 |
+| model_gain | model gain minus Sdd21 (dB), model against extracted | -1 to 1 | -0.003 | 0.008 | -0.001 | -0.004 |
+| model_gain_floor | model gain at 60 GHz (dB), model, project | at least 12 | 18.81 | 13.72 | 15.85 | 22.06 |
+| lv_stress | largest LV MOS voltage at 1.98 V, -20 C / 85 C (V), extracted, project | at most 1.32 | 1.191 / 1.303 | 1.188 / 1.298 | 1.188 / 1.298 | 1.193 / 1.305 |
+| vce_peak | largest RF HBT Vce up to the 1 dB point, 1.98 V (V), extracted, project | at most 1.5 | 1.105 | | | 1.184 |
+| sdd22 | worst Sdd22, 57 to 64 GHz (dB), extracted, project | at most -10 | -14.54 | -11.88 | -12.25 | -11.93 |
+| stage1_side_current | DC current of each Lc1 coil (mA), extracted, project | 2.7 to 3.3 | 2.99 | | | |
+| stage_density_ratio | current an emitter, stage 2 over stage 1, extracted, project | 0.9 to 1.1 | 1.067 | | | |
+| stage1_current_spread | stage-1 current, sigma over mean of 8 samples, extracted, project | at most 0.06 | 0.043 | | | |
+| stage2_current_spread | stage-2 current, sigma over mean of 8 samples, extracted, project | at most 0.06 | 0.047 | | | |
+| sdd21_mismatch | Sdd21 at 60 GHz, 8 samples (dB), extracted, project | at least 12 | 18.38 to 19.38 | | | |
+| peak_frequency_mismatch | Sdd21 peak, 8 samples (GHz), extracted, project | 58 to 64 | 60.56 to 61.45 | | | |
+| sdd11_mismatch | worst Sdd11, 8 samples (dB), extracted, project | at most -8 | -10.36 to -9.77 | | | |
 
-The noise figure at slow_hot misses its row: 6.71 dB against 6.0 dB (bold). It stands in signoff/pending, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS, and this revision is not signed off. Every other binding row holds at every corner. The noise figure needs a circuit change: stage two runs at a lower current density than stage one and carries the largest share of the noise at slow_hot (design notes, Read-back true to the drawn core). Italic figures miss a stretch row, which gates nothing. An empty cell is a corner that the row does not judge. The slow_hot and slow_cold cells of the 1.98 V rows are the same circuit, because the row sets both supply and temperature.
+The noise figure at slow_hot misses its row: 6.56 dB against 6.0 dB (bold). It stands in signoff/pending, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS, and this revision is not signed off. Every other binding row holds at every corner. Stage 1 runs at 3 mA a side on four one-emitter Q1 instances, the emitter count with the lowest noise figure at that current, and stage 2 at 4 mA a side at the same current density. Closing the noise figure needs a further change in the circuit (design notes, Operating point at 3 and 4 mA a side). Italic figures miss a stretch row, which gates nothing. An empty cell is a corner that the row does not judge. The slow_hot and slow_cold cells of the 1.98 V rows are the same circuit, because the row sets both supply and temperature.
 
-Each drawn leaf also passes DRC, LVS and its own block row in its own configuration (signoff/lna_stage1.toml, signoff/lna_stage2.toml, signoff/lna_bias.toml). lna_core passes DRC, LVS with its routes as wires and its core_current row (signoff/lna_core.toml), and the same core without its route paths passes DRC, LVS with each route's end nets apart and its edge_isolation and core_area rows (signoff/lna_core_open.toml). The planted faults tests/faults/startup_dead.patch, tests/faults/lc1_value_slip.patch (Lc1 at 1.05 pH in place of 10.5 pH, caught through the model's own gain), tests/faults/stage1_pin_swap.patch and tests/faults/le_stack_on_ground.patch are each caught.
+Each drawn leaf also passes DRC, LVS and its own block row in its own configuration (signoff/lna_stage1.toml, signoff/lna_stage2.toml, signoff/lna_bias.toml). lna_core passes DRC, LVS with its routes as wires and its core_current row (signoff/lna_core.toml), and the same core without its route paths passes DRC, LVS with each route's end nets apart and its edge_isolation and core_area rows (signoff/lna_core_open.toml). The planted faults tests/faults/startup_dead.patch, tests/faults/lc1_value_slip.patch (Lc1 at 1.6 pH in place of 16 pH, caught through the model's own gain), tests/faults/stage1_pin_swap.patch and tests/faults/le_stack_on_ground.patch are each caught.
 
 ![Sdd21 and Sdd11 at the four corners](doc/plots/sparams_corners.png)
 
 ![The drawn lna_core: stage 1 and stage 2 on the axis at the top, lna_bias below](doc/plots/lna_core.png)
 
-What was not run or is not met: the noise figure at slow_hot (above). `make capacitance` puts 7 of the 20 RF nets of leaves and lines within 5 % of Magic's extraction of the whole core, because a few routes cross other nets' metal, which a line over the ground plane does not see (capacitance_match in signoff/pending, doc/capacitance.rst). The 35.7 um vtank strap inside lna_stage2 is over the 5 um rule for RF wiring inside a leaf (leaf_rf_wire). The settled compression run (`make p1db-settled`, 400 cycles) gave -16.62 dBm against -16.45 dBm at 40 cycles on the circuits of commit 8163996, which this revision keeps. The trim codes other than 00 were measured for supply current, Sdd21, peak and noise figure only, and codes 10 and 11 miss the noise figure at slow_hot in stretch rows (datasheet, Trim codes). Every bench still ties the chip's ground to the ports' reference. The dc and startup benches are checked by reading their logs, not by unit tests on circuits with known answers.
+What was not run or is not met: the noise figure at slow_hot (above). `make capacitance` puts 5 of the 20 RF nets of leaves and lines within 5 % of Magic's extraction of the whole core, because a few routes cross other nets' metal, which a line over the ground plane does not see (capacitance_match in signoff/pending, doc/capacitance.rst). The 35.7 um vtank strap inside lna_stage2 is over the 5 um rule for RF wiring inside a leaf (leaf_rf_wire). The settled compression run (`make p1db-settled`, 400 cycles) gave -19.19 dBm against -18.92 dBm at 40 cycles on commit c710835. The trim codes other than 00 were measured for supply current, Sdd21, peak and noise figure only, and at slow_hot every code misses the noise figure in a stretch row, as code 00 misses its binding one (datasheet, Trim codes). Every bench still ties the chip's ground to the ports' reference. The dc and startup benches are checked by reading their logs, except the dc bench's side currents and density ratio, which tests/test_benches.py runs on a circuit with known currents.
 
 ## Getting started
 
