@@ -87,7 +87,7 @@ The largest safe input is set by the collector-emitter voltage of the output cas
 Common mode and mismatch
 ------------------------
 
-The sp bench converts the four single-ended ports to mixed mode. The common-mode gain Scc21 at 60 GHz runs from -5.5 dB (slow_hot) to 3.2 dB (fast_cold), and the common mode stays stable with a least Rollett K of 27.7. Conversion from differential to common mode (Scd21 at 60 GHz) stays below -42 dB at every corner. These figures hold with the chip's ground tied to the ports' reference, as every bench has it. Over eight fixed-seed mismatch samples at typical, the stage currents spread by 4.3 % (stage 1) and 4.7 % (stage 2) sigma over mean, Sdd21 at 60 GHz runs from 18.38 to 19.38 dB and the peak from 60.56 to 61.45 GHz (extracted).
+The sp bench converts the four single-ended ports to mixed mode. The common-mode gain Scc21 at 60 GHz runs from -5.5 dB (slow_hot) to 3.2 dB (fast_cold), and the common mode stays stable with a least Rollett K of 27.7. Conversion from differential to common mode (Scd21 at 60 GHz) stays below -42 dB at every corner with matched devices. Mismatch between the p and n halves raises it well above that, to between -23.2 and -11.6 dB over the eight fixed-seed samples at typical. These figures hold with the chip's ground tied to the ports' reference, as every bench has it. A ground return of 10 pH already breaks the common mode's stability: its least Rollett K falls to 0.78 at fast_cold (1.34 at typical), with 20 pH it is below 1 at every corner and below zero at fast_cold, and with 100 pH abs(delta) exceeds 1 at every corner. With 5 pH the least K is 2.48, and the differential mode is unchanged at every value (a copy of the sp bench with an inductor from the chip's vss to the ports' reference, on commit c710835). Over eight fixed-seed mismatch samples at typical, the stage currents spread by 4.3 % (stage 1) and 4.7 % (stage 2) sigma over mean, Sdd21 at 60 GHz runs from 18.38 to 19.38 dB and the peak from 60.56 to 61.45 GHz (extracted).
 
 Trim codes
 ----------
@@ -120,7 +120,7 @@ What was not run
 ----------------
 
 - The noise figure at slow_hot misses its row on the drawn lines (6.56 dB against 6.0 dB, noise_figure in signoff/pending). It needs a further change in the circuit.
-- Every bench ties the chip's ground to the ports' reference, so common-mode stability with a real ground return was not run.
+- Every bench ties the chip's ground to the ports' reference. With 10 pH between them the common mode's least Rollett K falls below 1 at fast_cold, and with 20 pH at every corner (Common mode and mismatch, ground_return in signoff/pending). A common-mode termination other than 50 ohms was not run.
 - ``make capacitance`` puts 5 of 20 RF nets of leaves and lines within 5 % of an extraction of the whole core (capacitance_match in signoff/pending).
 - The technique plot above was made by ``make technique`` before the read-back counted the drawn cuts and ended lines at pad edges, with the earlier resized coils (100, 12 and 46 pH) and two-emitter Q1 and Q3 instances. It was not rerun on this revision.
 - The vtank strap inside lna_stage2 (35.7 um) is over the 5 um rule for RF wiring inside a leaf (leaf_rf_wire in signoff/pending).

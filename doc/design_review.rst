@@ -185,7 +185,7 @@ A third review read the drawn leaves and lna_core, the line read-back, the model
      - Common mode on a real ground, one reference for both stages, headroom at 1.62 V, trim codes 10 and 11, the start-up's release, the technique plot and the model's parameters at every corner.
      - high to low
      - Later work.
-     - None yet. The benches still tie the chip's ground to the ports' reference, and trim codes 10 and 11 stay stretch rows.
+     - None yet. The benches tie the chip's ground to the ports' reference. With 10 pH between them the common mode's least K is 0.78 at fast_cold, and below 1 at every corner with 20 pH (a copy of the sp bench, ground_return in signoff/pending). Trim codes 10 and 11 stay stretch rows.
    * - 32
      - Stage one ran 4.7 mA a side against about 3 mA, stage two at 0.67 of its density.
      - low

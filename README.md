@@ -58,7 +58,7 @@ Each drawn leaf also passes DRC, LVS and its own block row in its own configurat
 
 ![The drawn lna_core: stage 1 and stage 2 on the axis at the top, lna_bias below](doc/plots/lna_core.png)
 
-What was not run or is not met: the noise figure at slow_hot (above). `make capacitance` puts 5 of the 20 RF nets of leaves and lines within 5 % of Magic's extraction of the whole core, because a few routes cross other nets' metal, which a line over the ground plane does not see (capacitance_match in signoff/pending, doc/capacitance.rst). The 35.7 um vtank strap inside lna_stage2 is over the 5 um rule for RF wiring inside a leaf (leaf_rf_wire). The settled compression run (`make p1db-settled`, 400 cycles) gave -19.19 dBm against -18.92 dBm at 40 cycles on commit c710835. The trim codes other than 00 were measured for supply current, Sdd21, peak and noise figure only, and at slow_hot every code misses the noise figure in a stretch row, as code 00 misses its binding one (datasheet, Trim codes). Every bench still ties the chip's ground to the ports' reference. The dc and startup benches are checked by reading their logs, except the dc bench's side currents and density ratio, which tests/test_benches.py runs on a circuit with known currents.
+What was not run or is not met: the noise figure at slow_hot (above). `make capacitance` puts 5 of the 20 RF nets of leaves and lines within 5 % of Magic's extraction of the whole core, because a few routes cross other nets' metal, which a line over the ground plane does not see (capacitance_match in signoff/pending, doc/capacitance.rst). The 35.7 um vtank strap inside lna_stage2 is over the 5 um rule for RF wiring inside a leaf (leaf_rf_wire). The settled compression run (`make p1db-settled`, 400 cycles) gave -19.19 dBm against -18.92 dBm at 40 cycles on commit c710835. The trim codes other than 00 were measured for supply current, Sdd21, peak and noise figure only, and at slow_hot every code misses the noise figure in a stretch row, as code 00 misses its binding one (datasheet, Trim codes). Every bench ties the chip's ground to the ports' reference, and on a real ground return the common mode fails: with 10 pH between them its least Rollett K falls to 0.78 at fast_cold, and with 20 pH it is below 1 at every corner (a copy of the sp bench with an inductor from the chip's vss to the ports' reference, on commit c710835, ground_return in signoff/pending). The dc and startup benches are checked by reading their logs, except the dc bench's side currents and density ratio, which tests/test_benches.py runs on a circuit with known currents.
 
 ## Getting started
 
