@@ -1315,6 +1315,9 @@ At 3 mA a side the emitter count of Q1 sets where the noise match lies. With the
 
 Four emitters at 0.75 mA each sit near the peak fT of the device, and the higher fT outweighs the larger base resistance at 60 GHz. Stage 2 at the same density takes 5.3 emitters for 4 mA, so Q3 became five one-emitter instances a side (0.8 mA each, a ratio of 1.07). Both arrays keep their instance counts and the pitch of two-emitter devices, so every route of lna_core keeps its length. Q2 (Nx=9) and Q4 (Nx=10) are unchanged.
 
+Tabs beside one-emitter pads
+   Symptom: with Q1 and Q3 of Nx=1 the core's self-check found the TopMetal1 collector links 1.58 um from the Le and e3 tabs (1.64 um needed), and the route reader matched the q1ep_2 label to the Le path as well. Cause: each tab followed the edge of its narrower emitter pad, 0.925 um further in. Fix: the tabs stand where two-emitter pads would end, and a longer neck reaches the pad.
+
 The sizes were searched on the extracted leaves with the Nx of their HBTs edited in the netlist and lna_bias as schematic, which reproduces the extracted figures of the earlier circuit exactly (Sdd21 18.07 dB at typical, NF 6.71 dB at slow_hot). With Lb 150 pH, Lc1 of 15, 19 and 23 pH put the slow_hot peak at 59.6, 56.4 and 53.7 GHz with NF 6.98, 6.47 and 6.44 dB. At Lc1 16.5 pH, Lb of 120, 150 and 180 pH gave 6.63, 6.72 and 7.11 dB at slow_hot, and at 16 pH, 130 and 140 pH gave 6.71 and 6.73 dB, with the worst Sdd11 at -8.02 dB (fast_cold, 120 pH) and -9.18 dB (slow_cold, 140 pH). Q2 of Nx=10 saved 0.05 dB and Q2 of Nx=7 cost 0.16 dB. Q4 of Nx=5 and 7 cost 0.1 and 0.04 dB and worsened Sdd22 at fast_cold to -8.2 and -9.3 dB.
 
 First attempt (and the last needed): Q1 4 x Nx=1 and Q3 5 x Nx=1 a side, the references at 6 and 6.4 mA (8 units each), Lb 140 pH, Lc1 16 pH, Lc2 50 pH, drawn and extracted, on the lines read back from the redrawn core (``signoff sim signoff/seriesmatchlna.toml BENCH --samples 0``):
