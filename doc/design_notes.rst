@@ -504,7 +504,7 @@ lna_bias sets both stage currents from a PTAT core through two HBT reference bra
 
 With 16 units, xqa runs at 9.4 uA an emitter instead of 150 uA, so its Vbe is lower and the core current follows Vt ln 12 more closely. xrptat is 4.86 um long (665 ohm) to bring the core current back to its design value, and xrtrim 30.9 um to keep its 12.5 times xrptat. The trim steps are +8 %, -16 % and -9 % for the codes 01, 10 and 11.
 
-The two references take 12.4 mA of the 27 mA that the amplifier draws at typical (48.7 mW from the tone bench, against the 54 mW limit). The rows of the whole amplifier hold at every corner, with lna_bias as schematic and as extracted: the least loop phase margin is 64.6 degrees on the schematic and 63.9 degrees extracted (both fast_cold), the start-up current at least 19.5 mA (slow_cold), the largest HBT collector-emitter voltage 1.34 V (xqb, fast_cold at -20 C) and the largest LV stress 1.30 V. That last figure is the drain-source voltage of xcopy at 1.98 V and 85 C, 16 mV from the 1.32 V limit. Its drain sits one low-density xqa Vbe above vss, so a change that lowers that Vbe further must be checked against the lv_stress row.
+The two references take 12.4 mA of the 27 mA that the amplifier draws at typical (48.7 mW from the tone bench, against the 54 mW limit). In the CI run on commit c710835, with lna_bias extracted, the least loop phase margin is 65.6 degrees (fast_cold), the start-up current at least 19.7 mA (slow_cold), the largest HBT collector-emitter voltage 1.34 V (fast_cold at -20 C) and the largest LV stress 1.305 V. That last figure is the drain-source voltage of xcopy at 1.98 V and 85 C, 15 mV from the 1.32 V limit. Its drain sits one low-density xqa Vbe above vss, so a change that lowers that Vbe further must be checked against the lv_stress row.
 
 Mismatch
 ~~~~~~~~

@@ -50,7 +50,7 @@ The figures below come from the CI run (`.ci/run` on a clean clone, which runs `
 | peak_frequency_mismatch | Sdd21 peak, 8 samples (GHz), extracted, project | 58 to 64 | 60.56 to 61.45 | | | |
 | sdd11_mismatch | worst Sdd11, 8 samples (dB), extracted, project | at most -8 | -10.36 to -9.77 | | | |
 
-The noise figure at slow_hot misses its row: 6.56 dB against 6.0 dB (bold). It stands in signoff/pending, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS, and this revision is not signed off. Every other binding row holds at every corner. Stage 1 runs at 3 mA a side on four one-emitter Q1 instances, the emitter count with the lowest noise figure at that current, and stage 2 at 4 mA a side at the same current density. Closing the noise figure needs a further change in the circuit (design notes, Operating point at 3 and 4 mA a side). Italic figures miss a stretch row, which gates nothing. An empty cell is a corner that the row does not judge. The slow_hot and slow_cold cells of the 1.98 V rows are the same circuit, because the row sets both supply and temperature.
+The noise figure at slow_hot misses its row: 6.56 dB against 6.0 dB (bold). It stands in signoff/pending, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS, and this revision is not signed off. Every other binding row holds at every corner. Stage 1 runs at 3 mA a side on four one-emitter Q1 instances, which gave a lower noise figure at that current than 8 or 12 emitters, and stage 2 at 4 mA a side at the same current density. Closing the noise figure needs a further change in the circuit (design notes, Operating point at 3 and 4 mA a side). Italic figures miss a stretch row, which gates nothing. An empty cell is a corner that the row does not judge. The slow_hot and slow_cold cells of the 1.98 V rows are the same circuit, because the row sets both supply and temperature.
 
 Each drawn leaf also passes DRC, LVS and its own block row in its own configuration (signoff/lna_stage1.toml, signoff/lna_stage2.toml, signoff/lna_bias.toml). lna_core passes DRC, LVS with its routes as wires and its core_current row (signoff/lna_core.toml), and the same core without its route paths passes DRC, LVS with each route's end nets apart and its edge_isolation and core_area rows (signoff/lna_core_open.toml). The planted faults tests/faults/startup_dead.patch, tests/faults/lc1_value_slip.patch (Lc1 at 1.6 pH in place of 16 pH, caught through the model's own gain), tests/faults/stage1_pin_swap.patch and tests/faults/le_stack_on_ground.patch are each caught.
 
